@@ -1,0 +1,64 @@
+* CISNA from a dead supply in linearity mode
+
+.include ../circuits/cisna.spice
+
+.control
+set num_threads=1
+.endc
+
+* Supply ramp, 0 to vdd in 1 us
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 0.2
+
+* Reference that rises with the supply
+iref vdd iref pwl(0 0 1u 100u)
+riref vdd iref 1meg
+
+* Mode pin held at the supply
+vmode mode_drive 0 pwl(0 0 1u {vdd})
+rmode mode_drive mode 1k
+
+* Tone of -30 dBm at 900 MHz from 24 us
+* EMF amplitude sqrt(8 R P) = 28.3 mV across the 100 Ohm differential source
+vsp emfp 0 dc 0 sin(0 14.142m 900e6 24u)
+vsn emfn 0 dc 0 sin(0 -14.142m 900e6 24u)
+rsp emfp srcp 50
+rsn emfn srcn 50
+ccp srcp inp 100p
+ccn srcn inn 100p
+
+* Mixer input load
+clp outp 0 1p
+cln outn 0 1p
+rlp outp 0 2k
+rln outn 0 2k
+
+* Step control for the tone
+* Its edges every 25 ps hold the time step near 25 ps once the tone runs, so the
+* long start-up can take coarse steps
+vstep step 0 pulse(0 1m 24u 25p 25p 25p 100p)
+rstep step 0 1k
+
+xdut inp inn outp outn mode iref vdd 0 cisna
+
+.save v(vdd) v(xdut.vg) v(xdut.xbody.sa) v(xdut.xbody.sb) v(outp) v(outn) v(supply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 24.5u 0 2n
+let vg = v(xdut.vg)
+let sa = v(xdut.xbody.sa)
+let sb = v(xdut.xbody.sb)
+let outp = v(outp)
+let outn = v(outn)
+let vdd = v(vdd)
+wrdata function.txt vdd vg sa sb outp outn
+let vfinal = v(supply)[length(v(supply)) - 1]
+echo "vdd_final $&vfinal" > function_levels.txt
+echo "t_tone 24e-6" >> function_levels.txt
+echo "p_tone -30" >> function_levels.txt
+echo "t_end 24.5e-6" >> function_levels.txt
+.endc
+
+.end

@@ -1,0 +1,12 @@
+#!/usr/bin/env python3
+# Servo loop margin
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from measure import loop, post  # noqa: E402
+
+if __name__ == "__main__":
+    sys.exit(post.run(loop.from_directory))

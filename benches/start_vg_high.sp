@@ -1,0 +1,67 @@
+* CISNA servo start with vg at the upper rail
+
+.include ../circuits/cisna.spice
+
+.control
+set num_threads=1
+.endc
+
+* Supply on from the start
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.2
+
+* Reference
+iref vdd iref 100u
+riref vdd iref 1meg
+
+* Mode pin held at the supply
+vmode mode_drive 0 {vdd}
+rmode mode_drive mode 1k
+
+* Tone of -30 dBm at 900 MHz from 24 us
+* EMF amplitude sqrt(8 R P) = 28.3 mV across the 100 Ohm differential source
+vsp emfp 0 dc 0 sin(0 14.142m 900e6 24u)
+vsn emfn 0 dc 0 sin(0 -14.142m 900e6 24u)
+rsp emfp srcp 50
+rsn emfn srcn 50
+ccp srcp inp 100p
+ccn srcn inn 100p
+
+* Mixer input load
+clp outp 0 1p
+cln outn 0 1p
+rlp outp 0 2k
+rln outn 0 2k
+
+* Step control for the tone
+* Its edges every 25 ps hold the time step near 25 ps once the tone runs, so the
+* long start-up can take coarse steps
+vstep step 0 pulse(0 1m 24u 25p 25p 25p 100p)
+rstep step 0 1k
+
+xdut inp inn outp outn mode iref vdd 0 cisna
+
+* Start with the OTA output and vg at the upper rail
+.ic v(xdut.vg)={vdd}
+
+.save v(vdd) v(xdut.vg) v(xdut.xbody.sa) v(xdut.xbody.sb) v(outp) v(outn) v(supply)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 24.5u 0 2n
+let vg = v(xdut.vg)
+let sa = v(xdut.xbody.sa)
+let sb = v(xdut.xbody.sb)
+let outp = v(outp)
+let outn = v(outn)
+let vdd = v(vdd)
+wrdata function.txt vdd vg sa sb outp outn
+let vfinal = v(supply)[length(v(supply)) - 1]
+echo "vdd_final $&vfinal" > function_levels.txt
+echo "t_tone 24e-6" >> function_levels.txt
+echo "p_tone -30" >> function_levels.txt
+echo "t_end 24.5e-6" >> function_levels.txt
+.endc
+
+.end

@@ -1,0 +1,15 @@
+* Source-follower buffer
+
+.subckt buffer in out ibias vdd vss
+
+* Follower
+* The low-VT device keeps out at least 0.2 V above vss at ss_cold with dp near
+* 1.06 V. Its body sits at vss, so body effect caps the gain near 0.8.
+xmf vdd in out vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+
+* Current sink, 35 times the 50 uA input
+xmd ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms1 out ibias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xms2 out ibias vss vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=7 ad=5.8 as=5.8 pd=42.32 ps=42.32
+
+.ends buffer

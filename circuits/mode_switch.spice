@@ -1,0 +1,41 @@
+* Mode switch
+
+.subckt mode_switch mode vg_mirror vclamp vg vbias vcas vcasr en enb vdd vss
+
+* Buffer the mode pin
+xinv_bn enb mode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_bp enb mode vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_en en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_ep en enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Select vg_mirror in gain mode
+* The low-threshold nMOS and the wide pMOS keep both gates conducting up to 0.9 V at ss and -40 C,
+* where the regular nMOS is cut off by body effect and the pMOS threshold is near 1 V.
+xgain_n vbias enb vg_mirror vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xgain_p vbias en vg_mirror vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Select vg in linearity mode
+xlin_n vbias en vg vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xlin_p vbias enb vg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Pass vcas to the replica cascode
+xcas_n vcasr en vcas vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcas_p vcasr enb vcas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Turn the replica quad off in gain mode
+xcas_off vcasr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Clamp vg from below
+* The follower's gate sits at vclamp, 0.2 V above vg_mirror. With 40 fingers of
+* 5 um it stays in weak inversion at the OTA's 15 uA sink, and L 0.5 um halves the
+* ss-to-ff spread of its floor. The floor then lies 0.25 to 0.4 V below vg_mirror,
+* above the dead range where every replica is off and the servo sees no error.
+* From a dead supply vg starts at 0 and the clamp lifts it into that range.
+xclamp vdd vclamp vg vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* Precharge vg onto the clamp in gain mode
+* Two 10 um devices in series stand in for one 20 um device, which the kit's models reject at ss.
+xpre_a vg enb pre_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpre_b pre_mid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends mode_switch

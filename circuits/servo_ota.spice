@@ -1,0 +1,77 @@
+* Servo OTA
+
+.subckt servo_ota inp inn out ibias en vdd vss
+
+* Invert the enable
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Gate the bias input
+* The switch opens the pin when off, so the bias block's 10 uA is not drawn in
+* gain mode and the pin rises to that source's compliance. A low-threshold device
+* is used because its source sits on the diode, about 0.75 V at ss_cold, which
+* leaves a standard nMOS almost no overdrive at 1.71 V.
+xsw ibias en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* Bias diode, 2.5 uA a unit
+xd1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Tail, one unit
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Input pair
+xin1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* Load mirror
+xld1 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+xld2 stage1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+
+* Shift the pMOS gates down by one follower
+* The kit's pMOS needs about 1 V of gate drive, so a plain diode would hold the
+* pair's drains near 0.75 V and push the pair into triode for inputs above about
+* 1.4 V. Each follower lifts its drain node by its own gate-source voltage. The
+* two followers match, so both drains of the pair sit at the same level.
+xfm vdd mirror pgate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xfs vdd stage1 drive vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Slow the mirror node
+* The follower puts a second pole inside the diode connection, and without this
+* capacitor the mirror loop rings near 16 MHz and oscillates in the closed servo
+xcm mirror vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xbm1 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbm2 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbs1 drive nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbs2 drive nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second stage
+xdrv out drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* Sink, six units
+* This sink alone limits how hard the output pulls down: 15 uA at 10 uA into
+* ibias, 14.5 to 15.5 uA over the corners. The clamp on vg must beat it.
+xsk1 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk2 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk3 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk4 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk5 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsk6 out nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Miller compensation
+* The nulling resistor is poly (about 5 kOhm, near 1/gm of the second stage)
+* rather than a triode MOS, because it then needs no gate bias and keeps its
+* value while the output swings. A larger value pulls the zero below the output
+* pole and leaves a gain bump near 30 MHz with only 6 dB of margin.
+xrz stage1 zero vss sky130_fd_pr__res_high_po_0p69 l=10
+xcc zero out sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+
+* Park every internal node when off
+xoffn nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffm mirror en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffg pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffs stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffd drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends servo_ota

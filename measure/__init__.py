@@ -1,0 +1,5 @@
+# CISNA measurements
+
+from measure.common import MeasureError
+
+__all__ = ["MeasureError"]

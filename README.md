@@ -1,0 +1,105 @@
+# CISNA
+
+CISNA is a 900 MHz differential low-noise amplifier IP for a sub-GHz ISM receiver on SKY130. Each
+side is an inductively degenerated, cascoded common-source stage on nfet_01v8, followed by a source
+follower that drives the mixer input (1 pF in parallel with 2 kOhm). The static pin `mode` selects
+the input pair's gate bias. In gain mode (`mode` low) a cascoded mirror from the 100 uA reference
+sets 3.0 mA per side. In linearity mode (`mode` high) a replica servo holds the input pair at the
+null of its third-order transconductance gm3, over process, supply and temperature.
+
+The servo works as follows. Four replicas of the input device, sized 1:3:3:1, sit at vg+3d, vg-d,
+vg+d and vg-3d (d near 75 mV) on a resistor string that hangs on `vg`. The sums
+A = I(+3d) + 3 I(-d) and B = 3 I(+d) + I(-3d) flow through matched loads into `sa` and `sb`, and
+A - B is proportional to gm3. A two-stage Miller OTA drives `vg` until `sa` equals `sb`.
+
+## Block diagram
+
+```
+ inp -- Lg --+-- gp ------------ lna_core ------------ dp -- buffer -- outp
+             |                  (M1a M2a RLa Cexa)
+        rfeed|                   sp -- Ls -- vss
+             |
+  iref --> bias --> vbias <-- mode_switch <-- vg <-- servo_ota <-- sb (+), sa (-)
+             |         (vg_mirror in gain mode,  |          ^
+             |          vg in linearity mode)    |          |
+             |                          servo_ladder    replica quad (in lna_core)
+             |                          t3p t1p t1n t3n ------^
+             +--> vcas, vclamp, bias currents
+ inn -- the same, mirrored, to outn
+```
+
+## Results
+
+Every figure below comes from the run `signoff run signoff/cisna.toml` of 2026-12-25, on the
+schematic with estimated wire loads. The core is not drawn yet, so no figure is extracted, and the
+model is not built yet.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Gain mode, gain at 900 MHz | at least 11 dB | 15.24 dB | 13.67 dB (ff_hot) | met, schematic |
+| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.87 dB | 5.02 dB (ss_hot) | missed at ss_hot, schematic |
+| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -19.07 dB | -12.68 dB (ff_cold) | met, schematic |
+| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.86 dB | -11.77 dB (ss_hot) | met, schematic |
+| Linearity mode, gain at 900 MHz | at least 5 dB | 13.85 dB | 12.04 dB (ff_hot) | met, schematic |
+| Linearity mode, IIP3 (two-tone) | at least -7 dBm | 1.91 dBm | 0.80 dBm (ss_hot) | met, schematic |
+| Linearity mode, IIP3 of the worst mismatch sample | at least -8 dBm | | | not built (model) |
+| Power, gain mode | at most 24 mW | 19.04 mW | tt only | met, schematic |
+| Power, linearity mode | at most 24 mW | 18.63 mW | tt only | met, schematic |
+| Model IIP3 against transistors, each mode | within 3 dB | | | not built (model) |
+| Whole IP from a dead supply, tone gain | at least 5 dB | 13.79 dB | 12.02 dB (ff_hot) | met, schematic |
+| Servo start-up time | at most 20 us | 2.4 us | 6.82 us (ff_hot) | met, schematic |
+| Servo phase margin | at least 45 deg | 83.5 deg | 82.2 deg (ss_hot) | met, schematic |
+| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | 1.91 dBm | | met, schematic |
+| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.87 dB | | missed, schematic |
+
+Every figure not yet met, and every part not yet built, is listed in `signoff/pending` with its
+reason.
+
+## Running it
+
+You need the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3
+with numpy, make and patch. `signoff` is the project's sign-off tool. Its last line is the verdict,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+Run the sign-off, the main job (about 5 minutes on 8 cores):
+
+    make signoff
+
+Pass the tests of the measurement code:
+
+    make test
+
+The longer design runs are make targets, and each records its result in `runs/`:
+
+| Target | What it runs |
+|---|---|
+| `make window` | open-loop sweep of vg across the clamp window, every corner |
+| `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold |
+| `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
+| `make blocks` | the OTA and mode switch benches, every corner |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| `inp`, `inn` | in | RF input, 100 Ohm differential. Couple it through capacitors of at most 1 nF. |
+| `outp`, `outn` | out | follower outputs to the mixer |
+| `mode` | in | static CMOS level, 0 for gain mode and vdd for linearity mode |
+| `iref` | in | 100 uA sunk by the IP, sourced from vdd |
+| `vdd`, `vss` | supply | 1.71 to 1.89 V, -40 to 85 C |
+
+The gate feed charges the coupling capacitors through about 21 kOhm, so with 100 pF the gain
+settles within about 10 us of power-up.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one hand-written SPICE subcircuit a block, and the top level `cisna.spice` |
+| `benches/` | ngspice decks, and the post scripts in `benches/post/` |
+| `measure/` | the Python that turns waveforms into figures |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, and the planted fault in `tests/faults/` |
+| `doc/` | the design review and the design notes |
+| `runs/` | results recorded by the longer make targets |
