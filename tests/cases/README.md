@@ -1,0 +1,7 @@
+# Test inputs
+
+The `.log` files are ngspice 45 logs that the servo and run-log tests read. `op_clean.log` and
+`op_fallback.log` were written by `signoff sim` runs of small decks at tt. `op_spice3_fallback.log`
+and `op_no_solution.log` were written by `ngspice -b` on small decks whose operating point was made
+to fail on purpose. `op_fallback.sp` is the deck that one test runs again with the installed ngspice,
+a current source into a capacitor that has no DC solution.
