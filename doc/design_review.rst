@@ -82,8 +82,11 @@ First review
      - A failed operating point silently becomes a transient one and can leave the servo in a
        dead state that the benches accept.
      - moderate
-     - ``.nodeset`` on vg, and every linearity-mode post script fails on the transient fallback,
-       on vg outside the window and on ``sa - sb`` above 1 mV.
+     - ``.nodeset`` on vg. The ``ac_linear``, ``iip3_linear`` and ``servo_loop`` post scripts fail
+       on the transient fallback, on vg outside the window and on ``sa - sb`` above 1 mV, and
+       ``function`` fails on ``sa - sb`` above 1 mV before its tone. The ``power`` bench fails on
+       the transient fallback only, so that it still reports the power of a servo in a wrong
+       state. The planted fault with the OTA's inputs swapped is caught there, at 50 mW.
      - ``tests/test_measure_servo.py`` and ``tests/test_measure_scripts.py``, with real ngspice
        logs of a failed operating point.
    * - R11

@@ -62,7 +62,7 @@ with numpy, make and patch. `signoff` is the project's sign-off tool. Its last l
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Run the sign-off, the main job (about 5 minutes on 8 cores):
+Run the sign-off, the main job (about 3 minutes on 8 cores):
 
     make signoff
 
