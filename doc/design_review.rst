@@ -40,8 +40,9 @@ First review
        holds vg up. In place of an upper clamp on vg, low-VT diodes hold ``sa`` and ``sb`` within
        about 0.65 V of vdd, so the OTA stays in its input range and its error keeps pointing vg
        down.
-     - ``make window`` at every corner, ``function`` at every corner, and ``make starts``
-       (vg from either rail, and a gain-to-linearity switch at 5 us) at tt and ss_cold.
+     - The sign-off rows ``servo_window_null``, ``start_from_upper_rail``,
+       ``start_from_lower_rail`` and ``start_after_mode_switch``, and ``function``, each at every
+       corner. ``make window`` and ``make starts`` record the same runs in ``runs/``.
    * - R4
      - The model's second-order term through the source coil alone misses the gate branch's
        return path and errs by 4.4 dB at the null.
@@ -121,7 +122,8 @@ Both cases held for the plan as it stood, so the servo was changed before it was
      - serious
      - The OTA drives vg itself, a pMOS source feeds the top of the string and one nMOS sink draws
        the same current at the bottom, so clamping vg keeps the tap spacing.
-     - ``make window`` (one sign change across the window at every corner) and ``make starts``.
+     - The row ``servo_window_null`` (one sign change across the window) and the three start rows,
+       each at every corner.
    * - S2
      - The user's input coupling capacitors load the tap vg through the feed resistors, which puts
        a pole below the servo's crossover with the wrong sign of error above it.

@@ -52,6 +52,16 @@ model is not built yet.
 | Stretch: linearity-mode IIP3 at tt | at least -3 dBm | 1.91 dBm | | met, schematic |
 | Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.87 dB | | missed, schematic |
 
+The configuration adds four rows of its own, for servo cases that the specification does not name.
+They come from the same run, on the schematic.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| Servo settling, vg released from the upper rail | at most 20 us | 12.3 us | 16.5 us (ff_hot) | met, schematic |
+| Servo settling, vg released from the lower rail | at most 20 us | 6.8 us | 17.4 us (ss_cold) | met, schematic |
+| Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.4 us | 13.1 us (ss_cold) | met, schematic |
+| Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 57.9 mV | 57.9 to 84.9 mV | met, schematic |
+
 Every figure not yet met, and every part not yet built, is listed in `signoff/pending` with its
 reason.
 
@@ -62,7 +72,7 @@ with numpy, make and patch. `signoff` is the project's sign-off tool. Its last l
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
 
-Run the sign-off, the main job (about 3 minutes on 8 cores):
+Run the sign-off, the main job (about 6 minutes on 8 cores):
 
     make signoff
 
@@ -74,8 +84,8 @@ The longer design runs are make targets, and each records its result in `runs/`:
 
 | Target | What it runs |
 |---|---|
-| `make window` | open-loop sweep of vg across the clamp window, every corner |
-| `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold |
+| `make window` | open-loop sweep of vg across the clamp window, every corner (also a row of the sign-off) |
+| `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold (also rows of the sign-off, at every corner) |
 | `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
 | `make blocks` | the OTA and mode switch benches, every corner |
 
