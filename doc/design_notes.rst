@@ -43,15 +43,24 @@ Clamp floor out of reach with the follower's gate at vg_mirror
 Servo stuck above the null at ss_cold
   Started with vg at the upper rail, the servo at ss_cold stayed at vg = 1.15 V with ``sa`` and
   ``sb`` near 0.4 V, below the OTA's input range, where the OTA's output no longer follows its
-  inputs. Low-VT diodes from vdd now hold ``sa`` and ``sb`` within about 0.65 V of vdd. The same
-  start then settles in 10 us (``make starts``).
+  inputs. The open-loop DC sweep at ss_cold had shown a restoring current there, so only the
+  transient start reveals this state, and it stays a row of its own (``start_from_upper_rail``).
+  Low-VT diodes from vdd now hold ``sa`` and ``sb`` within about 0.65 V of vdd. The same start then
+  settles in 10 us.
 
 Servo check voided good operating points
   The first servo check failed every run whose log showed a failed gmin stepping, even where the
   next method converged. At ss_cold and ss_hot dynamic gmin stepping fails and true gmin stepping
-  completes, which is a DC solution. The check now fails on the transient fallback and on an
-  outright failure only, as the review asked, and still fails on vg outside its window and on
-  ``sa - sb`` above 1 mV.
+  completes, which is a DC solution. The log check now fails on the transient fallback and on an
+  outright failure only, as the review asked, and the servo check still fails on vg outside its
+  window and on ``sa - sb`` above 1 mV. The stricter variant of the log check was removed rather
+  than left as an option.
+
+Planted fault caught only as a voided run
+  The swapped-OTA-input fault was first aimed at the phase-margin row. Every linearity bench with
+  a servo check then voids its run instead of printing a failing figure, and a voided run does not
+  count as a catch. The fault is now aimed at linearity-mode power, whose bench checks only the
+  transient fallback and reads 50 mW with the servo at the rail.
 
 Tone window under-sampled in the start-up bench
   A 2 ns maximum step serves the 24 us start-up but not the 900 MHz tone. A zero-amplitude pulse

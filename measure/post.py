@@ -27,7 +27,7 @@ def run(compute, argv=None, servo_option=True):
         if servo_option and arguments.servo:
             figures.update(servo.check(directory))
         else:
-            check_log(directory, stepping=False)
+            check_log(directory)
         figures.update(compute(directory))
         lines = [f"{name} = {finite(name, value):.6g}" for name, value in figures.items()]
     except MeasureError as error:

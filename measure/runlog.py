@@ -13,25 +13,18 @@ FALLBACK = (
     "Transient op failed",
     "The operating point could not be simulated successfully",
 )
-STEPPING = (
-    "Dynamic gmin stepping failed",
-    "True gmin stepping failed",
-    "spice3 gmin stepping failed",
-    "source stepping failed",
-)
 
 
-def operating_point_faults(text, stepping=True):
+def operating_point_faults(text):
     """Return the log lines that show a transient or failed operating point.
 
-    With stepping true, a failed gmin or source stepping counts as well, even where a
-    later method converged.
+    A stepping method that fails before another one converges still ends on a DC
+    solution, so its warning is not a fault.
     """
-    messages = FALLBACK + (STEPPING if stepping else ())
-    return [line.strip() for line in text.splitlines() if any(message in line for message in messages)]
+    return [line.strip() for line in text.splitlines() if any(message in line for message in FALLBACK)]
 
 
-def check_log(directory, stepping=True):
+def check_log(directory):
     path = Path(directory) / "run.log"
     try:
         text = path.read_text(errors="replace")
@@ -39,6 +32,6 @@ def check_log(directory, stepping=True):
         raise MeasureError("run.log is missing") from None
     if not text.strip():
         raise MeasureError("run.log is empty")
-    faults = operating_point_faults(text, stepping)
+    faults = operating_point_faults(text)
     if faults:
         raise MeasureError("operating point not trustworthy: " + "; ".join(dict.fromkeys(faults)))

@@ -33,9 +33,7 @@ def check(directory):
     point's scale and is ignored.
     """
     directory = Path(directory)
-    # A stepping method that fails before another one converges still ends on a DC
-    # solution, so only the transient fallback and an outright failure void the run
-    check_log(directory, stepping=False)
+    check_log(directory)
     table = read_wrdata(directory / "servo_op.txt", real_names=("vg", "vg_mirror", "sa", "sb"))
     if len(table) != 1:
         raise MeasureError(f"servo_op.txt: {len(table)} rows, expected one")

@@ -79,24 +79,19 @@ def test_failed_operating_point_in_the_log_fails(tmp_path, log):
 def test_recovered_stepping_passes_the_servo_check(tmp_path):
     write_operating_point(tmp_path)
     (tmp_path / "run.log").write_text(RECOVERED)
-    with pytest.raises(MeasureError, match="Dynamic gmin stepping failed"):
-        check_log(tmp_path, stepping=True)
-    check_log(tmp_path, stepping=False)
+    check_log(tmp_path)
     assert servo.check(tmp_path)["vg_v"] == pytest.approx(0.55)
 
 
 def test_fallback_fails_every_check(tmp_path):
     shutil.copy(CASES / "op_fallback.log", tmp_path / "run.log")
     with pytest.raises(MeasureError, match="Transient op started"):
-        check_log(tmp_path, stepping=False)
+        check_log(tmp_path)
 
 
 def test_fallback_lines_are_named():
     faults = operating_point_faults((CASES / "op_fallback.log").read_text())
     assert faults == [
-        "Warning: Dynamic gmin stepping failed",
-        "Warning: True gmin stepping failed",
-        "Warning: source stepping failed",
         "Note: Transient op started",
         "Note: Transient op finished successfully",
     ]
@@ -109,7 +104,7 @@ def test_live_ngspice_fallback_is_caught(tmp_path):
     )
     (tmp_path / "run.log").write_text(result.stdout + result.stderr)
     with pytest.raises(MeasureError, match="Transient op started"):
-        check_log(tmp_path, stepping=False)
+        check_log(tmp_path)
 
 
 def test_missing_log_fails(tmp_path):
