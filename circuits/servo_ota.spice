@@ -10,8 +10,9 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 * The switch opens the pin when off, so the bias block's 10 uA is not drawn in
 * gain mode and the pin rises to that source's compliance. A low-threshold device
 * is used because its source sits on the diode, about 0.75 V at ss_cold, which
-* leaves a standard nMOS almost no overdrive at 1.71 V.
-xsw ibias en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* leaves a standard nMOS almost no overdrive at 1.71 V. It is one 4 um finger,
+* because 2 um fingers fall in a model bin whose Pclm is negative at ff.
+xsw ibias en nbias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bias diode, 2.5 uA a unit
 xd1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,31 +24,51 @@ xd4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pair
-xin1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=40 l=4 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 640 um2 each, 0.13 mV of VT sigma, the largest share of the offset. A larger
+* pair costs phase margin through its gate capacitance.
+xin1 mirror inn tail vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xin2 stage1 inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=8 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 
-* Load mirror
-xld1 mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
-xld2 stage1 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* Load mirror, degenerated
+* 150 kOhm under each load drops 0.19 V and cuts its effective gm by 4, so its
+* VT mismatch refers to the input as 0.08 mV. Each load sits in its own n-well
+* with its body on its source.
+xld1 mirror pgate srcm srcm sky130_fd_pr__pfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xld2 stage1 pgate srcs srcs sky130_fd_pr__pfet_01v8 w=48 l=3 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xrm1 vdd rm1 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrm2 rm1 rm2 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrm3 rm2 rm3 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrm4 rm3 srcm vss sky130_fd_pr__res_high_po_0p69 l=80
+xrs1 vdd rs1 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=80
+xrs4 rs3 srcs vss sky130_fd_pr__res_high_po_0p69 l=80
 
 * Shift the pMOS gates down by one follower
 * The kit's pMOS needs about 1 V of gate drive, so a plain diode would hold the
 * pair's drains near 0.75 V and push the pair into triode for inputs above about
 * 1.4 V. Each follower lifts its drain node by its own gate-source voltage. The
 * two followers match, so both drains of the pair sit at the same level.
-xfm vdd mirror pgate vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xfs vdd stage1 drive vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* xrf restores on the mirror side the drop of the load resistors, in the same
+* poly, and its length sets the systematic offset near zero.
+xfm vdd mirror pfol vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xrf pfol pgate vss sky130_fd_pr__res_high_po_0p69 l=38
+xfs vdd stage1 drive vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 * Slow the mirror node
 * The follower puts a second pole inside the diode connection, and without this
-* capacitor the mirror loop rings near 16 MHz and oscillates in the closed servo
-xcm mirror vdd sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+* capacitor the mirror loop rings and oscillates in the closed servo. Check its
+* margin with the loop broken at the follower's gate, which the OTA's own loop
+* gain does not show.
+xcm mirror vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xbm1 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbm2 pgate nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbs1 drive nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbs2 drive nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Second stage
-xdrv out drive vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Narrow enough that its gate-source voltage holds stage1 low, which leaves the
+* degenerated load 0.25 V of headroom at ss_hot
+xdrv out drive vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * Sink, six units
 * This sink alone limits how hard the output pulls down: 15 uA at 10 uA into
