@@ -41,7 +41,8 @@ let vg = v(xdut.vg)
 let vg_mirror = v(xdut.xbody.vg_mirror)
 let sa = v(xdut.xbody.sa)
 let sb = v(xdut.xbody.sb)
-wrdata servo_op.txt vg vg_mirror sa sb
+let vdd = v(vdd)
+wrdata servo_op.txt vg vg_mirror sa sb vdd
 ac lin 21 860e6 960e6
 let vout = v(outp) - v(outn)
 let vemf = v(emfp) - v(emfn)

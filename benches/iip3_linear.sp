@@ -49,7 +49,8 @@ let vg = v(xdut.vg)
 let vg_mirror = v(xdut.xbody.vg_mirror)
 let sa = v(xdut.xbody.sa)
 let sb = v(xdut.xbody.sb)
-wrdata servo_op.txt vg vg_mirror sa sb
+let vdd = v(vdd)
+wrdata servo_op.txt vg vg_mirror sa sb vdd
 
 * Settle 100 ns, then one whole 200 ns period
 tran 5p 300.5n 99n 5p

@@ -9,8 +9,13 @@ set num_threads=1
 vref_supply ref_supply 0 {vdd}
 iref ref_supply vg_mirror 125u
 xref vg_mirror vg_mirror 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* Clamp reference 0.2 V above vg_mirror, as the bias block makes it
-vshift vclamp vg_mirror 0.2
+* Clamp sense currents, 25 uA each from a pMOS mirror as in the bias block
+iclamp_ref clamp_gate 0 25u
+xclamp_ref clamp_gate clamp_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamp_hold iclamp_hold clamp_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamp_free iclamp_free clamp_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamp_floor iclamp_floor clamp_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclamp_leak iclamp_leak clamp_gate ref_supply ref_supply sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 vcas_source cas_source 0 1.2
 rcas cas_source vcas 10k
 
@@ -24,7 +29,7 @@ vdd_hold supply_hold 0 {vdd}
 ehold hold_ref 0 vg_mirror 0 1
 vhold hold_ref hold_set 50m
 rhold hold_set vg_hold 100k
-xhold mode vg_mirror vclamp vg_hold vbias_hold vcas vcasr_hold en_hold enb_hold supply_hold 0 mode_switch
+xhold mode vg_mirror iclamp_hold vg_hold vbias_hold vcas vcasr_hold en_hold enb_hold supply_hold 0 mode_switch
 rbias_hold vbias_hold bias_rc_hold 100k
 cbias_hold bias_rc_hold 0 2p
 ccas_hold vcasr_hold 0 1p
@@ -33,7 +38,7 @@ cenb_hold enb_hold 0 200f
 
 * Leave vg to the block alone
 vdd_free supply_free 0 {vdd}
-xfree mode vg_mirror vclamp vg_free vbias_free vcas vcasr_free en_free enb_free supply_free 0 mode_switch
+xfree mode vg_mirror iclamp_free vg_free vbias_free vcas vcasr_free en_free enb_free supply_free 0 mode_switch
 rbias_free vbias_free bias_rc_free 100k
 cbias_free bias_rc_free 0 2p
 ccas_free vcasr_free 0 1p
@@ -43,7 +48,7 @@ cenb_free enb_free 0 200f
 * Sink the OTA's largest current from vg
 vdd_floor supply_floor 0 {vdd}
 isink vg_floor 0 15u
-xfloor mode vg_mirror vclamp vg_floor vbias_floor vcas vcasr_floor en_floor enb_floor supply_floor 0 mode_switch
+xfloor mode vg_mirror iclamp_floor vg_floor vbias_floor vcas vcasr_floor en_floor enb_floor supply_floor 0 mode_switch
 rbias_floor vbias_floor bias_rc_floor 100k
 cbias_floor bias_rc_floor 0 2p
 ccas_floor vcasr_floor 0 1p
@@ -54,7 +59,7 @@ cenb_floor enb_floor 0 200f
 vdd_leak supply_leak 0 {vdd}
 eleak leak_ref 0 vg_mirror 0 1
 vleak leak_ref vg_leak 30m
-xleak mode vg_mirror vclamp vg_leak vbias_leak vcas vcasr_leak en_leak enb_leak supply_leak 0 mode_switch
+xleak mode vg_mirror iclamp_leak vg_leak vbias_leak vcas vcasr_leak en_leak enb_leak supply_leak 0 mode_switch
 rbias_leak vbias_leak bias_rc_leak 100k
 cbias_leak bias_rc_leak 0 2p
 ccas_leak vcasr_leak 0 1p

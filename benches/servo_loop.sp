@@ -48,7 +48,8 @@ let vg = v(vg_load)
 let vg_mirror = v(xdut.vg_mirror)
 let sa = v(xdut.sa)
 let sb = v(xdut.sb)
-wrdata servo_op.txt vg vg_mirror sa sb
+let vdd = v(vdd)
+wrdata servo_op.txt vg vg_mirror sa sb vdd
 
 * Inject a voltage, then a current
 ac dec 20 100 1g

@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias iref vbias gp gn vg_mirror vclamp vcas ib_buf ib_ladder ib_ota vdd vss
+.subckt bias iref vbias gp gn vg_mirror iclamp vcas ib_buf ib_ladder ib_ota vdd vss
 
 * Reference input
 * Long devices so the 100 uA copies match to a fraction of a percent
@@ -43,14 +43,8 @@ xmcd vcasd vcasd vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45
 * RF frequencies, and vcas alone is a 30 kOhm node
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* Clamp reference, 25 uA
-* A one-micron finger at the reference finger's current density copies
-* vg_mirror, and 8 kOhm lifts it by 0.2 V. The clamp follower's gate then sits
-* far enough above vg_mirror that its floor stays within 0.4 V of vg_mirror at
-* ss_cold, inside the range where the replicas give a restoring error.
-xmpk vclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrk vclamp vclampd vss sky130_fd_pr__res_high_po_0p69 l=16.7
-xmkd vclampd vclampd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Clamp sense current, 25 uA
+xmpk iclamp pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Follower bias, 100 uA shared by both followers
 xmpb1 ib_buf pgate vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58

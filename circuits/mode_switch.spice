@@ -1,6 +1,6 @@
 * Mode switch
 
-.subckt mode_switch mode vg_mirror vclamp vg vbias vcas vcasr en enb vdd vss
+.subckt mode_switch mode vg_mirror iclamp vg vbias vcas vcasr en enb vdd vss
 
 * Buffer the mode pin
 xinv_bn enb mode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,12 +26,20 @@ xcas_p vcasr enb vcas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xcas_off vcasr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Clamp vg from below
-* The follower's gate sits at vclamp, 0.2 V above vg_mirror. With 40 fingers of
-* 5 um it stays in weak inversion at the OTA's 15 uA sink, and L 0.5 um halves the
-* ss-to-ff spread of its floor. The floor then lies 0.25 to 0.4 V below vg_mirror,
-* above the dead range where every replica is off and the servo sees no error.
-* From a dead supply vg starts at 0 and the clamp lifts it into that range.
-xclamp vdd vclamp vg vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+* The sense device is the input device's own finger and length, held against the
+* bias block's 25 uA. While vg sits above the floor it takes more than that and
+* pulls iclamp low, so the pull-up stays off. Where it starves, iclamp rises and
+* the pull-up lifts vg past the OTA's 15 uA sink. The floor is where the input
+* device's type carries 2.5 uA/um, a fifth of the null's density or less at every
+* corner, so it tracks the null through process and temperature and leans on no
+* resistor. From a dead supply the same pull-up lifts vg off ground.
+xsense iclamp vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xpull vdd iclamp vg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* Damp the clamp loop
+* Its own loop crosses near 1 Grad/s with only a few pF at vg. 1 pF from iclamp to vg
+* splits the poles, for 50 degrees or more while the clamp holds.
+xcclamp iclamp vg sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * Precharge vg onto the clamp in gain mode
 * Two 10 um devices in series stand in for one 20 um device, which the kit's models reject at ss.

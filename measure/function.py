@@ -7,6 +7,7 @@ import numpy as np
 
 from measure.common import CENTER_HZ, MeasureError, available_amplitude, finite, note
 from measure.files import read_values, read_wrdata
+from measure.servo import replica_drop
 from measure.signal import EDGE_SECONDS, longest_step, resample, window_slice
 
 SUPPLY_FRACTION = 0.99
@@ -67,6 +68,11 @@ def settle_time(time, vdd, vg, sa, sb, vdd_final, tone_start):
         raise MeasureError(
             f"|sa - sb| reaches {1e3 * null_error:.3f} mV before t_tone, over 1 mV: the servo has not settled"
         )
+
+    # Reject a servo resting where the replicas carry no current
+    final_times, final_vdd = stretch(time, vdd, final_start, tone_start)
+    worst = int(np.argmin(final_vdd - np.maximum(final_sa, final_sb)))
+    replica_drop(final_vdd[worst], final_sa[worst], final_sb[worst])
 
     # Find the last excursion outside the band
     times, values = stretch(time, vg, supplied, tone_start)

@@ -9,13 +9,13 @@ from measure.common import MeasureError, finite, signoff_dir
 from measure.runlog import check_log
 
 
-def run(compute, argv=None, servo_option=True):
+def run(compute, argv=None, servo_option=True, prog=None):
     """Print the figures of compute(SIGNOFF_DIR) as 'name = value' and return the exit code.
 
     Nothing is printed on stdout unless every figure is good. With --servo the servo
     check runs first and its figures are printed as well.
     """
-    script = Path(sys.argv[0]).stem
+    script = prog or Path(sys.argv[0]).stem
     parser = argparse.ArgumentParser(prog=script)
     if servo_option:
         parser.add_argument("--servo", action="store_true", help="check the servo operating point first")

@@ -133,6 +133,24 @@ def test_null_error_before_the_last_tenth_is_allowed():
     function.settle_time(time, supply(time), vg, steady(time), sb, VDD, TONE)
 
 
+@pytest.mark.parametrize("starved", ["sa", "sb"])
+def test_starved_replicas_fail_in_either_order(starved):
+    time = run_time(11)
+    vg = first_order(time, 0.4, 0.8, 1e-6)
+    rails = {"sa": steady(time, VDD - 0.030), "sb": steady(time, VDD - 0.0302)}
+    if starved == "sb":
+        rails = {"sa": rails["sb"], "sb": rails["sa"]}
+    with pytest.raises(MeasureError, match="replica sums starved"):
+        function.settle_time(time, supply(time), vg, rails["sa"], rails["sb"], VDD, TONE)
+
+
+def test_replicas_starved_only_before_the_last_tenth_pass():
+    time = run_time(12)
+    vg = first_order(time, 0.4, 0.8, 1e-6)
+    sa = np.where(time < 0.5 * TONE, supply(time), 0.9)
+    function.settle_time(time, supply(time), vg, sa, sa + 2e-4, VDD, TONE)
+
+
 def test_drifting_gate_fails():
     time = run_time(7)
     vg = 0.4 + 0.01 * time / 1e-6

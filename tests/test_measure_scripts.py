@@ -64,7 +64,8 @@ def power_folder(directory):
 
 
 def servo_folder(directory):
-    write_wrdata(directory / "servo_op.txt", "v(net1)", [1.8], {"vg": [0.6], "vg_mirror": [0.7], "sa": [0.9], "sb": [0.9]})
+    columns = {"vg": [0.6], "vg_mirror": [0.7], "sa": [0.9], "sb": [0.9], "vdd": [1.8]}
+    write_wrdata(directory / "servo_op.txt", "v(net1)", [1.8], columns)
 
 
 SCRIPTS = {
@@ -73,7 +74,7 @@ SCRIPTS = {
     "twotone": (twotone_folder, {"iip3_dbm", "iip3_hi_dbm", "im3_slope", "im3_dbc"}),
     "function": (function_folder, {"settle_us", "gain_db"}),
     "power": (power_folder, {"gain_mode_mw", "linearity_mode_mw", "i_servo_ma"}),
-    "servo_check": (servo_folder, {"vg_v", "null_error_mv"}),
+    "servo": (servo_folder, {"vg_v", "null_error_mv", "replica_drop_mv"}),
 }
 
 
@@ -84,8 +85,8 @@ def run(name, directory, *arguments, log="op_clean.log"):
     if directory is not None:
         environment["SIGNOFF_DIR"] = str(directory)
     return subprocess.run(
-        [sys.executable, str(ROOT / "benches" / "post" / f"{name}.py"), *arguments],
-        cwd="/",
+        [sys.executable, "-m", "measure", name, *arguments],
+        cwd=ROOT,
         env=environment,
         capture_output=True,
         text=True,
@@ -144,6 +145,24 @@ def test_script_fails_after_a_transient_operating_point(tmp_path, name):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "Transient op started" in result.stderr
+
+
+@pytest.mark.parametrize("arguments", [[], ["acc"], ["ac", "--servoo"]])
+def test_unknown_command_or_option_fails(tmp_path, arguments):
+    ac_folder(tmp_path)
+    servo_folder(tmp_path)
+    shutil.copy(CASES / "op_clean.log", tmp_path / "run.log")
+    result = subprocess.run(
+        [sys.executable, "-m", "measure", *arguments],
+        cwd=ROOT,
+        env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(tmp_path)},
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "usage" in result.stderr
 
 
 def test_script_fails_without_signoff_dir():
