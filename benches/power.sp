@@ -41,8 +41,10 @@ meas tran gain_w avg power from=2u to=3u
 echo "gain $&gain_w" > power.txt
 
 * Split the gain-mode current by branch
+* The core current is read in the source coils and the followers in the buffer
+* block, both outside the drawn core, so the split holds on the extracted core too
 op
-let core = @m.xdut.xbody.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+let core = i(l.xdut.xbody.xlsp.l1) + i(l.xdut.xbody.xlsn.l1)
 let followers = @m.xdut.xbody.xbufp.xmf.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbody.xbufn.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
 let total = -i(vsupply)
 echo "gain_core $&core" >> power.txt
@@ -57,14 +59,15 @@ meas tran linearity_w avg power from=2u to=3u
 echo "linearity $&linearity_w" >> power.txt
 
 * Split the linearity-mode current by branch
+* The replica quad is the bulk of what the core, followers and reference leave
 op
-let core = @m.xdut.xbody.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+let core = i(l.xdut.xbody.xlsp.l1) + i(l.xdut.xbody.xlsn.l1)
 let followers = @m.xdut.xbody.xbufp.xmf.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xbody.xbufn.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
-let quad = @m.xdut.xbody.xcore.xc3p.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1n1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1n2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1n3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1p1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1p2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc1p3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xbody.xcore.xc3n.msky130_fd_pr__nfet_01v8[id]
 let total = -i(vsupply)
+let quad_and_bias = total - core - followers - 100e-6
 echo "linearity_core $&core" >> power.txt
-echo "linearity_quad $&quad" >> power.txt
 echo "linearity_followers $&followers" >> power.txt
+echo "linearity_quad_and_bias $&quad_and_bias" >> power.txt
 echo "linearity_total $&total" >> power.txt
 .endc
 

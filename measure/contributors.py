@@ -1,0 +1,100 @@
+# Noise contributors
+
+import re
+from pathlib import Path
+
+from measure.common import BOLTZMANN, NOISE_KELVIN, SOURCE_OHM, MeasureError, finite, note
+
+LINE = re.compile(r"^(\S+) = (\S+)$")
+PREFIXES = ("onoise.", "onoise_r.")
+
+# Shares below this are summed into one remainder
+LEAST_SHARE = 0.005
+
+
+def read_summary(path):
+    """Values of a `print all` after a one-point .noise with a summary, by vector name."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{path.name} is missing") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = LINE.match(line.strip())
+        if not match:
+            raise MeasureError(f"{path.name}: line {number} is not 'name = value': {line.strip()!r}")
+        name, value = match.groups()
+        if "," in value:
+            continue
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"{path.name}: line {number} has no number: {line.strip()!r}") from None
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path.name}: no {name}")
+    return values
+
+
+def device_totals(values):
+    """Output noise density of each device, from the vectors that have per-generator parts.
+
+    ngspice names a device's total onoise.m.PATH.MODEL or onoise_r.PATH and its parts
+    by appending .PART or _PART, so a total is a name that prefixes other names.
+    """
+    names = [name for name in values if name.startswith(PREFIXES)]
+    totals = {}
+    for name in names:
+        if any(other != name and other.startswith((name + ".", name + "_")) for other in names):
+            totals[name] = values[name]
+    if not totals:
+        raise MeasureError("no device noise totals in the summary")
+    return totals
+
+
+def instance(name):
+    """xdut.xbody.xcore.xm1a for onoise.m.xdut.xbody.xcore.xm1a.msky130_fd_pr__nfet_01v8."""
+    if name.startswith("onoise.m."):
+        return name[len("onoise.m.") :].rsplit(".", 1)[0]
+    path = name[len("onoise_r.") :] if name.startswith("onoise_r.") else name[len("onoise.") :]
+    return re.sub(r"\.x0\.r\w+$", "", path)
+
+
+def shares(values, ohm=SOURCE_OHM):
+    """Noise factor F and each instance's share of F - 1, largest first.
+
+    The source resistors are silent, so the output noise is the devices' alone and
+    each device's share of F - 1 is its part of the output noise power.
+    """
+    inoise = finite("inoise_spectrum", values["inoise_spectrum"])
+    onoise = finite("onoise_spectrum", values["onoise_spectrum"])
+    if inoise <= 0 or onoise <= 0:
+        raise MeasureError("noise densities must be positive")
+    excess = inoise**2 / (4.0 * BOLTZMANN * NOISE_KELVIN * ohm)
+    grouped = {}
+    for name, density in device_totals(values).items():
+        key = instance(name)
+        grouped[key] = grouped.get(key, 0.0) + density**2
+    total = sum(grouped.values())
+    if abs(total / onoise**2 - 1.0) > 0.01:
+        raise MeasureError(f"device totals add up to {total / onoise**2:.4f} of the output noise, not 1")
+    ranked = sorted(((key, excess * power / total) for key, power in grouped.items()), key=lambda item: -item[1])
+    return 1.0 + excess, ranked
+
+
+def from_directory(directory):
+    values = read_summary(Path(directory) / "contributors.txt")
+    factor, ranked = shares(values)
+    note(f"contributors.txt: {len(ranked)} noisy instances")
+    figures = {"noise_factor": factor}
+    rest = 0.0
+    for key, share in ranked:
+        if share < LEAST_SHARE:
+            rest += share
+            continue
+        figures["share_" + key.removeprefix("xdut.xbody.").replace(".", "_")] = share
+    figures["share_rest"] = rest
+    return figures
