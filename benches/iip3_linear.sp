@@ -39,7 +39,7 @@ xdut inp inn outp outn mode iref vdd 0 cisna
 * Servo start inside the clamp window
 .nodeset v(xdut.vg)=0.8
 
-.save v(outp) v(outn) v(xdut.vg) v(xdut.xbody.vg_mirror) v(xdut.xbody.sa) v(xdut.xbody.sb)
+.save v(vdd) v(outp) v(outn) v(xdut.vg) v(xdut.xbody.vg_mirror) v(xdut.xbody.sa) v(xdut.xbody.sb)
 
 .control
 set wr_singlescale

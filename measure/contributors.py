@@ -9,7 +9,7 @@ LINE = re.compile(r"^(\S+) = (\S+)$")
 PREFIXES = ("onoise.", "onoise_r.")
 
 # Shares below this are summed into one remainder
-LEAST_SHARE = 0.005
+LEAST_SHARE = 0.01
 
 
 def read_summary(path):

@@ -10,7 +10,10 @@ null of its third-order transconductance gm3, over process, supply and temperatu
 The servo works as follows. Four replicas of the input device, sized 1:3:3:1, sit at vg+3d, vg-d,
 vg+d and vg-3d (d near 75 mV) on a resistor string that hangs on `vg`. The sums
 A = I(+3d) + 3 I(-d) and B = 3 I(+d) + I(-3d) flow through matched loads into `sa` and `sb`, and
-A - B is proportional to gm3. A two-stage Miller OTA drives `vg` until `sa` equals `sb`.
+A - B is proportional to gm3. A two-stage Miller OTA drives `vg` until `sa` equals `sb`. Far
+below the null every replica is off and the OTA sees no error, so a clamp holds `vg` above the
+level where a 10 um finger of the input device carries 25 uA. That floor follows the input device
+over process and temperature, about 110 mV below the null.
 
 ## Block diagram
 
@@ -24,7 +27,7 @@ A - B is proportional to gm3. A two-stage Miller OTA drives `vg` until `sa` equa
              |          vg in linearity mode)    |          |
              |                          servo_ladder    replica quad (in lna_core)
              |                          t3p t1p t1n t3n ------^
-             +--> vcas, vclamp, bias currents
+             +--> vcas, iclamp, bias currents
  inn -- the same, mirrored, to outn
 ```
 
@@ -67,12 +70,14 @@ reason.
 
 ## Running it
 
-You need the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3
-with numpy, make and patch. `signoff` is the project's sign-off tool. Its last line is the verdict,
-and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+You need the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic,
+Netgen and KLayout, Python 3 with numpy, make and patch. `signoff` is the project's sign-off tool.
+Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
-Run the sign-off, the main job (about 6 minutes on 8 cores):
+Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
+`signoff/lna_core.toml` (the drawn core alone) and `signoff/cisna.toml` (the whole IP), in about
+RUNTIME minutes on 8 cores:
 
     make signoff
 
@@ -80,14 +85,22 @@ Pass the tests of the measurement code:
 
     make test
 
-The longer design runs are make targets, and each records its result in `runs/`:
+The longer design runs are make targets, and each records its result in `runs/`, failures too:
 
 | Target | What it runs |
 |---|---|
+| `make crossings` | each block's shortest bench at the crossings of the ranges in `benches/crossings.toml` |
+| `make mismatch` | the two-tone bench and the open-loop null over 30 fixed seeds at tt |
+| `make ladder` | the ladder steps around vg and the servo's point against the input pair's own gm3 null, every corner |
+| `make noise-record` | each instance's share of the noise factor at tt, ss_hot and the worst crossing, and the input device's gamma at 3 mA |
 | `make window` | open-loop sweep of vg across the clamp window, every corner (also a row of the sign-off) |
 | `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold (also rows of the sign-off, at every corner) |
 | `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
 | `make blocks` | the OTA and mode switch benches, every corner |
+| `make layout-png` | the picture of the core layout in `doc/` |
+
+Each record names the netlist that it ran. `make mismatch` and `make ladder` probe the input
+devices by name, so their open-loop part runs on the schematic.
 
 ## Ports
 
@@ -107,9 +120,11 @@ settles within about 10 us of power-up.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block, and the top level `cisna.spice` |
-| `benches/` | ngspice decks, and the post scripts in `benches/post/` |
-| `measure/` | the Python that turns waveforms into figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the planted fault in `tests/faults/` |
-| `doc/` | the design review and the design notes |
+| `layout/` | the Magic script that draws `lna_core`, and the script of its picture |
+| `benches/` | ngspice decks, the crossing corners and the mismatch rows of the make targets |
+| `measure/` | the Python that turns waveforms into figures, run as `python3 -m measure NAME` |
+| `scripts/` | the derived configurations and the mismatch table of the make targets |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design notes and the layout picture |
 | `runs/` | results recorded by the longer make targets |
