@@ -1,6 +1,8 @@
 # CISNA build and verification
 
 PYTHON ?= .venv/bin/python
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIG := signoff/cisna.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot ss_cold_low_rc
 SIM := signoff sim $(CONFIG)

@@ -35,7 +35,7 @@ rforce level vg 1e12
 
 xdut inp inn outp outn mode iref ota_out vg vdd 0 cisna_open
 
-.nodeset v(vg)=0.8
+.nodeset v(vg)=0.8 v(xdut.sa)=1.5 v(xdut.sb)=1.5
 
 .control
 * Closed servo

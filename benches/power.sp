@@ -30,8 +30,9 @@ rln outn 0 2k
 
 xdut inp inn outp outn mode iref vdd 0 cisna
 
-* Servo start inside the clamp window
-.nodeset v(xdut.vg)=0.8
+* Servo start inside the clamp window, replica sums near the null
+* Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution.
+.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5
 
 .control
 * Average each mode's supply power over a settled microsecond

@@ -37,8 +37,9 @@ iinject 0 vg dc 0 ac {inject_current}
 
 xdut inp inn outp outn mode iref ota_out vg_load vdd 0 cisna_open
 
-* Servo start inside the clamp window
-.nodeset v(vg)=0.8
+* Servo start inside the clamp window, replica sums near the null
+* Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution.
+.nodeset v(vg)=0.8 v(xdut.sa)=1.5 v(xdut.sb)=1.5
 
 .control
 set wr_singlescale

@@ -172,3 +172,10 @@ Stale GDS after a failed layout script
   stale layout. ``make layout`` removes the GDS first and checks that it was written. Helper
   procedures of the script avoid the names of Magic commands (``snap``, ``grid``, ``drop``), which
   the device generators call.
+
+Closed servo without a DC solution at two seeds
+  Over 30 mismatch seeds of the extracted core at tt, the two-tone deck's operating point needed
+  source stepping, and at seeds 2 and 26 every stepping method failed before the transient and
+  ngspice fell back to a transient operating point, which the servo check rejects. Larger iteration
+  and stepping counts made it worse (28 of 30 fell back). Guesses of 1.5 V on ``sa`` and ``sb``
+  beside the one on vg let every seed converge at once, so every closed-servo bench sets all three.

@@ -23,7 +23,8 @@ First review
        and push linearity-mode power to 22 to 24 mW.
      - serious
      - Replica units of two 5 um fingers. The quad draws about 2 mA at typical.
-     - ``power`` at tt prints the core, quad, follower and total currents in each mode.
+     - ``power`` at tt prints the core current (read in the source coils), the follower current,
+       the quad with the bias, and the total in each mode.
    * - R2
      - At -30 dBm per tone the products lie 60 to 70 dB under the tones, near the numerical floor
        of default tolerances and linear resampling.
@@ -54,25 +55,32 @@ First review
    * - R5
      - At ss_hot Ct detunes the input while gm falls, so linearity-mode S11 reaches -7.1 dB.
      - serious
-     - Ls 4.5 nH, Lg 11 nH and Ct near 2 pF put the resonance near 906 MHz.
-     - ``ac_gain`` and ``ac_linear`` at every corner, on the schematic with estimated wire loads.
-       The extracted core is not drawn yet.
+     - Lg 16 nH, Ls 3.2 nH and Ct near 1.65 pF put the resonance near 900 MHz (changed for
+       noise with D2 below).
+     - ``ac_gain`` and ``ac_linear`` at every corner on the extracted core, and at the crossings
+       in ``make crossings``.
    * - R6
      - The plan's noise budget used a gamma near 0.4, where the kit gives 1 to 1.4.
      - moderate
-     - Budget with the kit's gamma. M1 keeps 3.0 mA in gain mode.
-     - ``noise`` at every corner. The one-device gamma run is not built yet.
+     - Budget with the kit's gamma, which the one-device run reads at 1.9 to 2.0 at 3 mA. M1 keeps
+       3.0 mA in gain mode.
+     - ``noise`` at every corner. ``make noise-record`` runs the one-device gamma bench and the
+       noise summary (``runs/noise.txt``).
    * - R7
      - Ladder halves fed by separate sources differ, which moves the null by 5 to 6 mV per 1 %.
      - moderate
      - The OTA now drives vg, so the top source and the bottom sink of the string must match.
        Both are long, wide mirrors of one current.
-     - Not covered yet. The mismatch run will show the spread.
+     - ``make ladder`` prints each step around vg at every corner (``runs/ladder.txt``). The
+       30-seed run of ``make mismatch`` prints the spread of the steps.
    * - R8
      - The null error was budgeted at one sigma, and short RA/RB segments mismatch by about 1 %.
      - moderate
      - Budget at 2.7 sigma. RA and RB are eight parallel 2.4 kOhm segments each.
-     - Not built yet (``mismatch`` bench, listed in ``signoff/pending``).
+     - ``make mismatch`` reads each seed's servo point against that seed's own input-pair null,
+       with the loop opened in the same run (``runs/mismatch.txt``). The model's mismatch bench
+       is not built yet and is listed in ``signoff/pending``. Raising RA by 1 % has not been
+       run.
    * - R9
      - The servo's slope factor spans 14 dB over the corners, so a loop compensated at tt loses
        margin at ss_cold.
@@ -94,7 +102,8 @@ First review
      - One reference finger against 24 input fingers sets 2.4 mA, not 3.0 mA.
      - moderate
      - A 5:4 copy of iref plus half a unit to make up for the source coil's DC drop.
-     - ``power`` at tt prints the gain-mode core current (6.0 mA for both sides).
+     - ``power`` at tt prints the gain-mode core current, read in the source coils (6.17 mA for
+       both sides on the extracted core, with the lower DC resistance of the 3.2 nH coils).
    * - R12
      - The follower's body effect caps its gain near 0.72.
      - moderate

@@ -33,37 +33,60 @@ over process and temperature, about 110 mV below the null.
 
 ## Results
 
-Every figure below comes from the run `signoff run signoff/cisna.toml` of 2026-12-25, on the
-schematic with estimated wire loads. The core is not drawn yet, so no figure is extracted, and the
-model is not built yet.
+Every figure below comes from the run `make signoff` (`signoff run signoff/cisna.toml`) of
+2026-12-25. The core `lna_core` is simulated as Magic extracted it from `layout/lna_core.tcl`,
+with capacitance, and the other blocks (bias, mode switch, ladder, OTA, followers, coils) are
+simulated from their schematics. signoff labels such a row "met on the schematic", because not
+every block of the bench is drawn. The corners are the specification's five and `ss_cold_low_rc`
+(ss, -40 C, 1.71 V, passives low), the crossing where the first servo locked dead. The model is
+not built yet.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain mode, gain at 900 MHz | at least 11 dB | 15.24 dB | 13.67 dB (ff_hot) | met, schematic |
-| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.87 dB | 5.02 dB (ss_hot) | missed at ss_hot, schematic |
-| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -19.07 dB | -12.68 dB (ff_cold) | met, schematic |
-| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.86 dB | -11.77 dB (ss_hot) | met, schematic |
-| Linearity mode, gain at 900 MHz | at least 5 dB | 13.85 dB | 12.04 dB (ff_hot) | met, schematic |
-| Linearity mode, IIP3 (two-tone) | at least -7 dBm | 1.91 dBm | 0.80 dBm (ss_hot) | met, schematic |
+| Gain mode, gain at 900 MHz | at least 11 dB | 17.53 dB | 15.89 dB (ff_hot) | met, core extracted |
+| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.09 dB | 4.07 dB (ss_hot) | met, core extracted |
+| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.40 dB | -12.34 dB (ss_hot) | met, core extracted |
+| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -14.32 dB | -10.03 dB (ss_hot) | met, core extracted |
+| Linearity mode, gain at 900 MHz | at least 5 dB | 16.08 dB | 14.19 dB (ff_hot) | met, core extracted |
+| Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.39 dBm | -1.47 dBm (ss_hot) | met, core extracted |
 | Linearity mode, IIP3 of the worst mismatch sample | at least -8 dBm | | | not built (model) |
-| Power, gain mode | at most 24 mW | 19.04 mW | tt only | met, schematic |
-| Power, linearity mode | at most 24 mW | 18.63 mW | tt only | met, schematic |
+| Power, gain mode | at most 24 mW | 19.27 mW | tt only | met, core extracted |
+| Power, linearity mode | at most 24 mW | 18.75 mW | tt only | met, core extracted |
 | Model IIP3 against transistors, each mode | within 3 dB | | | not built (model) |
-| Whole IP from a dead supply, tone gain | at least 5 dB | 13.79 dB | 12.02 dB (ff_hot) | met, schematic |
-| Servo start-up time | at most 20 us | 2.4 us | 6.82 us (ff_hot) | met, schematic |
-| Servo phase margin | at least 45 deg | 83.5 deg | 82.2 deg (ss_hot) | met, schematic |
-| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | 1.91 dBm | | met, schematic |
-| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.87 dB | | missed, schematic |
+| Whole IP from a dead supply, tone gain | at least 5 dB | 16.01 dB | 14.16 dB (ff_hot) | met, core extracted |
+| Servo start-up time | at most 20 us | 3.71 us | 7.76 us (ff_hot) | met, core extracted |
+| Servo phase margin | at least 45 deg | 78.9 deg | 76.4 deg (ss_cold) | met, core extracted |
+| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | -0.39 dBm | | met, core extracted |
+| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.09 dB | | met, core extracted |
 
 The configuration adds four rows of its own, for servo cases that the specification does not name.
-They come from the same run, on the schematic.
+They come from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Servo settling, vg released from the upper rail | at most 20 us | 12.3 us | 16.5 us (ff_hot) | met, schematic |
-| Servo settling, vg released from the lower rail | at most 20 us | 6.8 us | 17.4 us (ss_cold) | met, schematic |
-| Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.4 us | 13.1 us (ss_cold) | met, schematic |
-| Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 57.9 mV | 57.9 to 84.9 mV | met, schematic |
+| Servo settling, vg released from the upper rail | at most 20 us | 12.4 us | 16.8 us (ff_hot) | met, core extracted |
+| Servo settling, vg released from the lower rail | at most 20 us | 4.1 us | 10.9 us (ff_hot) | met, core extracted |
+| Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.9 us | 12.1 us (ff_hot) | met, core extracted |
+| Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 57.6 mV | 57.6 to 86.4 mV | met, core extracted |
+
+The drawn core has a sign-off of its own, `signoff run signoff/lna_core.toml` in the same run. It
+ends in SIGNOFF PASS. Magic and KLayout find no DRC error, netgen matches 44 devices and 16 ports,
+the core covers 7868 um2, and the planted gate strap on a wrong tap fails LVS. Its row, the gate
+bias at which the replica sums balance with the taps driven at 75 mV steps, reads 0.765 to
+0.862 V over the five corners against the project's own bounds of 0.70 to 0.93 V.
+
+The records of the make targets, each run on 2026-12-25, add the following:
+
+- Mismatch (`runs/mismatch.txt`): over 30 fixed seeds at tt the two-tone IIP3 on the extracted
+  core lies between -1.10 and +1.79 dBm, and `sb - sa` within 0.42 mV. On the schematic, the
+  servo sits 2.5 to 41.8 mV above each seed's own input-pair gm3 null. The two halves run
+  different netlists, so their seeds draw different mismatch.
+- Crossings (`runs/crossings.txt`): at the five further crossings every block bench works and
+  every row that they show is met. The worst noise figure there is 4.25 dB and the worst
+  linearity-mode S11 is -9.35 dB, both at ff, 85 C, 1.71 V with passives high.
+- Noise (`runs/noise.txt`, schematic): at ss_hot the input devices make 0.78 of F - 1 = 1.42, the
+  gate coils 0.22, the loads 0.22 and the followers 0.10. The kit's model gives the input device a
+  gamma of 1.9 to 2.0 at 3 mA.
 
 Every figure not yet met, and every part not yet built, is listed in `signoff/pending` with its
 reason.
@@ -77,7 +100,7 @@ everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
 `signoff/lna_core.toml` (the drawn core alone) and `signoff/cisna.toml` (the whole IP), in about
-RUNTIME minutes on 8 cores:
+15 minutes on 8 cores:
 
     make signoff
 
