@@ -26,19 +26,17 @@ xcas_p vcasr enb vcas vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xcas_off vcasr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Clamp vg from below
-* The sense device is the input device's own finger and length, held against the
-* bias block's 25 uA. While vg sits above the floor it takes more than that and
-* pulls iclamp low, so the pull-up stays off. Where it starves, iclamp rises and
-* the pull-up lifts vg past the OTA's 15 uA sink. The floor is where the input
-* device's type carries 2.5 uA/um, a fifth of the null's density or less at every
-* corner, so it tracks the null through process and temperature and leans on no
-* resistor. From a dead supply the same pull-up lifts vg off ground.
+* The sense device, a 10 um finger of the input device, holds iclamp low against
+* the bias block's 25 uA while vg is above the floor. Where it starves, iclamp rises
+* and the pull-up lifts vg past the OTA's 15 uA sink. The floor sits at 2.5 uA/um,
+* under a quarter of the null's current density at every corner, so it follows the
+* null through process and temperature and leans on no resistor.
 xsense iclamp vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xpull vdd iclamp vg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Damp the clamp loop
-* Its own loop crosses near 1 Grad/s with only a few pF at vg. 1 pF from iclamp to vg
-* splits the poles, for 50 degrees or more while the clamp holds.
+* vg carries only a few pF, so without this capacitor the clamp's own loop crosses
+* near 1 Grad/s with little phase margin while it holds the floor.
 xcclamp iclamp vg sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * Precharge vg onto the clamp in gain mode

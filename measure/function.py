@@ -70,7 +70,7 @@ def settle_time(time, vdd, vg, sa, sb, vdd_final, tone_start):
         )
 
     # Reject a servo resting where the replicas carry no current
-    final_times, final_vdd = stretch(time, vdd, final_start, tone_start)
+    _, final_vdd = stretch(time, vdd, final_start, tone_start)
     worst = int(np.argmin(final_vdd - np.maximum(final_sa, final_sb)))
     replica_drop(final_vdd[worst], final_sa[worst], final_sb[worst])
 

@@ -99,8 +99,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
-`signoff/lna_core.toml` (the drawn core alone) and `signoff/cisna.toml` (the whole IP), in about
-15 minutes on 8 cores:
+`signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). The whole
+CI run took 22 minutes on 8 cores, which it shared with another run for part of that time:
 
     make signoff
 
@@ -149,5 +149,5 @@ settles within about 10 us of power-up.
 | `scripts/` | the derived configurations and the mismatch table of the make targets |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes and the layout picture |
+| `doc/` | the design review, the design notes and the layout picture, which `make layout-png` makes |
 | `runs/` | results recorded by the longer make targets |
