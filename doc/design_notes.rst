@@ -179,3 +179,13 @@ Closed servo without a DC solution at two seeds
   ngspice fell back to a transient operating point, which the servo check rejects. Larger iteration
   and stepping counts made it worse (28 of 30 fell back). Guesses of 1.5 V on ``sa`` and ``sb``
   beside the one on vg let every seed converge at once, so every closed-servo bench sets all three.
+
+Two-tone deck voided every seed after the servo check grew
+  The servo check began to read vdd from each operating point, and the two-tone deck, which saves
+  only the nodes that its measurements need, did not save it. All 30 runs of ``make mismatch``
+  ended with ngspice's "no such vector vdd". The deck now saves v(vdd) with the other nodes.
+
+Noise record unreadable on the extracted core
+  The first ``make noise-record`` ran on the extracted core, whose devices Magic renames and splits
+  finger by finger, so the shares came out under names such as ``x62``. The record now runs on the
+  schematic and says so.

@@ -100,7 +100,7 @@ everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
 `signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). The whole
-CI run took 22 minutes on 8 cores, which it shared with another run for part of that time:
+CI run, tests included, took 12.5 minutes on 8 cores:
 
     make signoff
 
