@@ -189,3 +189,38 @@ Noise record unreadable on the extracted core
   The first ``make noise-record`` ran on the extracted core, whose devices Magic renames and splits
   finger by finger, so the shares came out under names such as ``x62``. The record now runs on the
   schematic and says so.
+
+Model of the input device alone missed the output's IIP3
+  The first model fitted only the input device and predicted +3.43 dBm (linearity mode) and
+  +3.42 dBm (gain mode) at tt. Two-tone runs of the extracted core, read at the core's drains and at
+  the output, gave +4.15 and +2.99 dBm at the drains but -0.09 and -1.29 dBm at the output, so
+  the followers set as much of the output IM3 as the pair. Each side's output stage is now a second
+  device of the model, fitted in the follower's gate-source voltage and the output level with the
+  sink's current included. The model then reads -0.19 and -1.27 dBm against -0.39 and -1.65 dBm
+  on the transistors.
+
+DC sweeps restarted at every point under signoff's settings
+  signoff runs ngspice with its HSPICE-compatible setting, under which every point of a ``.dc``
+  sweep of the whole circuit restarted with gmin stepping, about 0.3 s a point, and a gain-mode
+  point deck took four minutes. Tighter iteration limits made it worse. The sweeps are now slow
+  ramps inside a transient, which continue from point to point, and the point deck takes 25 s.
+  Plain ngspice settings are no way out, because they give another mismatch draw for the same
+  seed (vg 0.7976 V at seed 21 where the two-tone record has 0.8324 V) and move the follower's fit.
+
+Ramps away from the point fell back to a transient operating point
+  Two of the first 30 mismatch samples failed when a ramp began 300 mV below the follower's gate
+  point, where the transient's own operating point did not converge. Every ramp now starts at the
+  point and moves to its first level within the run.
+
+Gain-mode sweeps at reltol=1e-8
+  The gain-mode point fell back to a transient operating point during its sweeps at reltol=1e-8.
+  At 1e-6 the fitted coefficients agree with the 1e-8 fit to four digits, so the sweeps use 1e-6.
+
+IIP3 peak below the servo's point
+  ``make bias-sweep`` shows the linearity-mode two-tone IIP3 peaking about 50 mV below the servo's
+  vg, at +6.6 dBm against -0.39 dBm at the servo's point at tt and -1.47 dBm at ss_hot. The model
+  traces it to the input device's second-order current returning through the input network and
+  the source coil, which a positive gm3 below the null cancels, and to the followers' own IM3. The
+  servo is left aimed at the null, because the peak is under 25 mV wide at 2 dB down while the
+  servo's point spreads by 13.6 mV sigma over the mismatch samples, so a shifted target would gain
+  a few dB at best. A finer sweep between -75 and -25 mV has not been run.

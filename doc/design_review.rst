@@ -239,3 +239,67 @@ The reviewer found no fault in the clamp's headroom (25 uA delivered at ss, -40 
 its starts from a dead supply and from either rail, its state at the servo's operating point, and
 the separation of the 50 mV check between good operating points (212 mV or more) and a servo at
 the floor.
+
+Review of the model change
+--------------------------
+
+The first model took only the input device, and it read 3.5 dB (linearity mode) and 4.7 dB (gain
+mode) above the two-tone IIP3 at the output at tt, while it agreed within 0.7 dB with the IIP3 at
+the core's drains. The changed plan adds each side's output stage as a second weakly nonlinear
+device, with a 2 x 2 matrix of responses between the devices from .ac runs. It was reviewed before
+it was built by a reviewer who had only the specification and the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - The follower fitted against its gate and source voltages from ground, cubic in the source
+       voltage, cannot hold the terms of (vg - vs)^n. On a 100 um follower with a 1.75 mA sink the
+       fitted second- and third-order forms came out 12 dB and 40 dB high.
+     - serious
+     - The output stage's controls are the follower's gate-source voltage and the output level,
+       swept over +/-150 mV, and the fit is of total degree 6 and of degree 4 in the output level.
+     - ``model`` at tt (``model_gain_mode``, ``model_linearity_mode``).
+   * - M2
+     - The 1.75 mA sink is a third nonlinear device on the output node, of the same size as the
+       follower's own terms.
+     - serious
+     - The output stage's current is read at the output node's forcing source, so the fit holds
+       the follower, the sink and the linear 2 kOhm together.
+     - ``model`` at tt.
+   * - M3
+     - The input device's body swing is left out. Its source moves about 0.43 times vgs, worth
+       0.3 to 0.8 dB of IIP3.
+     - minor
+     - No change. The model agrees with the transistors within 0.4 dB in both modes at tt, and the
+       body swing stays listed as not modelled in the datasheet.
+     - ``model`` at tt.
+   * - M4
+     - A sample's draw changes with ``reset``, with plain ngspice settings, and with a MOS
+       instance added ahead of the circuit.
+     - minor
+     - The point deck adds no MOS instance, uses no ``reset``, and runs under signoff's own
+       ngspice settings. Plain settings gave vg = 0.7976 V at seed 21, where the two-tone record
+       has 0.8324 V.
+     - ``make mismatch``, whose 30 servo points from the model's bench equal those of the
+       two-tone bench (vg 0.78392 to 0.8353 V in both).
+   * - M5
+     - Eq. (5) has no vgs^2 vds term, which at the gm3 null outweighs gm3 sevenfold, and
+       eq. (7) is the single-tone intercept, 4.8 dB above the two-tone one.
+     - minor
+     - The printed device figures carry the equation in their names (``hd3_eq5_dbc``,
+       ``vip3_eq7_v``), and the amplifier's IIP3 comes from the nonlinear-current analysis with
+       every cross term.
+     - ``tests/test_model_device.py`` and ``tests/test_model_intercept.py``.
+
+The reviewer's harmonic-balance solution of a random network of two devices with two controls each
+agreed with the plan's third-order expression within 0.01 dB. The reviewer did not open the CISNA
+netlist, and did not check the cascode's own nonlinearity, capacitance nonlinearity or the
+res_high_po loads.
+

@@ -34,9 +34,25 @@ def read_samples(paths):
     return table
 
 
+def add_difference(table, spec):
+    """Add a column NAME = FIRST - SECOND to every seed, from a NAME=FIRST-SECOND argument."""
+    match = re.match(r"^(\w+)=(\w+)-(\w+)$", spec)
+    if not match:
+        raise SystemExit(f"sample_table: difference {spec!r} is not NAME=FIRST-SECOND")
+    name, first, second = match.groups()
+    for seed, values in table.items():
+        if first not in values or second not in values:
+            raise SystemExit(f"sample_table: seed {seed} has no {first} or {second} for {name}")
+        values[name] = values[first] - values[second]
+    return name
+
+
 def main(argv):
+    differences = [value.split("=", 1)[1] for value in argv if value.startswith("--difference=")]
+    argv = [value for value in argv if not value.startswith("--difference=")]
     rows = argv[0].split(",")
     table = read_samples(argv[1:])
+    rows += [add_difference(table, spec) for spec in differences]
     print("seed " + " ".join(rows))
     for seed in sorted(table):
         missing = [row for row in rows if row not in table[seed]]

@@ -52,3 +52,22 @@ def test_seed_without_a_row_fails(tmp_path):
 def test_file_without_samples_fails(tmp_path):
     (tmp_path / "a.csv").write_text(HEADER + "iip3,tt,1,dBm,schematic\n")
     assert run("iip3", tmp_path / "a.csv").returncode != 0
+
+
+def test_difference_column_takes_first_minus_second(tmp_path):
+    (tmp_path / "a.csv").write_text(
+        HEADER + "model,tt sample 1,1.5,dBm,schematic\nmodel,tt sample 2,-2,dBm,schematic\n"
+        "two_tone,tt sample 1,0.5,dBm,schematic\ntwo_tone,tt sample 2,1,dBm,schematic\n"
+    )
+    result = run("model,two_tone", tmp_path / "a.csv", "--difference=error=model-two_tone")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[:3] == ["seed model two_tone error", "1 1.5 0.5 1", "2 -2 1 -3"]
+    assert "# error: 2 seeds, -3 to 1" in lines
+
+
+def test_difference_of_a_missing_row_fails(tmp_path):
+    (tmp_path / "a.csv").write_text(HEADER + "model,tt sample 1,1.5,dBm,schematic\n")
+    result = run("model", tmp_path / "a.csv", "--difference=error=model-two_tone")
+    assert result.returncode != 0
+    assert "has no model or two_tone" in result.stderr

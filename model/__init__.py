@@ -1,0 +1,1 @@
+# CISNA distortion model

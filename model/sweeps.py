@@ -1,0 +1,109 @@
+# Device sweeps
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError
+from measure.files import read_wrdata
+from model.common import ModelError
+
+
+@dataclass(frozen=True)
+class Kind:
+    """How one weakly nonlinear device is swept in the point deck.
+
+    The family sweeps the first control at each step of the second, and the
+    single sweep moves the second control alone. Reaches are the least span
+    on each side of the point that every sweep must cover.
+    """
+
+    name: str
+    columns: tuple
+    family: str
+    single: str
+    steps_mv: tuple
+    first_reach: float
+    second_reach: float
+
+
+# Input device: ID against VGS and VDS, read as the source coil's current
+INPUT = Kind("input", ("vgs", "vds", "id"), "id_vg", "id_vd", (-100, -50, 0, 50, 100), 0.06, 0.095)
+
+# Output stage: follower and sink current into the output node, against the
+# follower's gate-source voltage and the output level
+OUTPUT = Kind("output", ("wgs", "ws", "iout"), "io_wgs", "io_ws", (-150, -75, 0, 75, 150), 0.14, 0.14)
+
+KINDS = (INPUT, OUTPUT)
+
+
+@dataclass
+class Point:
+    first: float
+    second: float
+
+
+@dataclass
+class Sweeps:
+    kind: Kind
+    point: Point
+    first: np.ndarray
+    second: np.ndarray
+    current: np.ndarray
+
+
+def read_sweep(path, kind):
+    """The two controls and the current of one slow ramp written by wrdata."""
+    try:
+        table = read_wrdata(path, real_names=kind.columns, scale="time", min_rows=11)
+    except MeasureError as error:
+        raise ModelError(f"sweep {Path(path).name}: {error}") from None
+    return tuple(table[name] for name in kind.columns)
+
+
+def read_point(path, kind, half):
+    names = {
+        "input": ("gate", "source", "drain"),
+        "output": ("follower", "out"),
+    }[kind.name]
+    columns = tuple(f"{name}_{half}" for name in names)
+    try:
+        table = read_wrdata(path, real_names=columns, min_rows=1)
+    except MeasureError as error:
+        raise ModelError(f"operating point {Path(path).name}: {error}") from None
+    values = [float(table[name][0]) for name in columns]
+    if kind.name == "input":
+        gate, source, drain = values
+        return Point(first=gate - source, second=drain - source)
+    follower, out = values
+    return Point(first=follower - out, second=out)
+
+
+def check_reach(name, values, centre, reach):
+    if values.min() > centre - reach or values.max() < centre + reach:
+        raise ModelError(
+            f"sweep {name} spans {values.min():.4f} to {values.max():.4f} V, "
+            f"short of {centre:.4f} +/- {reach:g} V: truncated or off the point"
+        )
+
+
+def read_device(directory, kind, half):
+    """The operating point and every sweep of one device in half 'a' or 'b'."""
+    directory = Path(directory)
+    point = read_point(directory / "device_op.txt", kind, half)
+
+    # Read the family and the single sweep
+    parts = []
+    for step in kind.steps_mv:
+        name = f"{kind.family}_{half}_{step}.txt"
+        first, second, current = read_sweep(directory / name, kind)
+        check_reach(name, first, point.first, kind.first_reach)
+        parts.append((first, second, current))
+    name = f"{kind.single}_{half}.txt"
+    first, second, current = read_sweep(directory / name, kind)
+    check_reach(name, second, point.second, kind.second_reach)
+    parts.append((first, second, current))
+
+    first, second, current = (np.concatenate(columns) for columns in zip(*parts))
+    return Sweeps(kind=kind, point=point, first=first, second=second, current=current)

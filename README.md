@@ -38,8 +38,10 @@ Every figure below comes from the run `make signoff` (`signoff run signoff/cisna
 with capacitance, and the other blocks (bias, mode switch, ladder, OTA, followers, coils) are
 simulated from their schematics. signoff labels such a row "met on the schematic", because not
 every block of the bench is drawn. The corners are the specification's five and `ss_cold_low_rc`
-(ss, -40 C, 1.71 V, passives low), the crossing where the first servo locked dead. The model is
-not built yet.
+(ss, -40 C, 1.71 V, passives low), the crossing where the first servo locked dead. The model
+rows come from the Python model in `model/`, fitted to sweeps of the extracted core in the same
+run, against two-tone runs on transistors. The datasheet, `doc/datasheet.rst`, gives the full
+electrical table for both modes and its curves.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -49,10 +51,11 @@ not built yet.
 | Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -14.32 dB | -10.03 dB (ss_hot) | met, core extracted |
 | Linearity mode, gain at 900 MHz | at least 5 dB | 16.08 dB | 14.19 dB (ff_hot) | met, core extracted |
 | Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.39 dBm | -1.47 dBm (ss_hot) | met, core extracted |
-| Linearity mode, IIP3 of the worst mismatch sample | at least -8 dBm | | | not built (model) |
+| Linearity mode, IIP3 of the worst of 30 mismatch samples | at least -8 dBm | -0.73 dBm (seed 21) | tt only | met, model on the extracted core |
 | Power, gain mode | at most 24 mW | 19.27 mW | tt only | met, core extracted |
 | Power, linearity mode | at most 24 mW | 18.75 mW | tt only | met, core extracted |
-| Model IIP3 against transistors, each mode | within 3 dB | | | not built (model) |
+| Model IIP3 minus two-tone IIP3, gain mode | within 3 dB | +0.39 dB | tt only | met, model and transistors on the extracted core |
+| Model IIP3 minus two-tone IIP3, linearity mode | within 3 dB | +0.20 dB | tt only | met, model and transistors on the extracted core |
 | Whole IP from a dead supply, tone gain | at least 5 dB | 16.01 dB | 14.16 dB (ff_hot) | met, core extracted |
 | Servo start-up time | at most 20 us | 3.71 us | 7.76 us (ff_hot) | met, core extracted |
 | Servo phase margin | at least 45 deg | 78.9 deg | 76.4 deg (ss_cold) | met, core extracted |
@@ -75,12 +78,21 @@ the core covers 7868 um2, and the planted gate strap on a wrong tap fails LVS. I
 bias at which the replica sums balance with the taps driven at 75 mV steps, reads 0.765 to
 0.862 V over the five corners against the project's own bounds of 0.70 to 0.93 V.
 
+The sign-off also applies two planted circuit faults to a copy. With the OTA's inputs swapped,
+the linearity-mode power row fails. With the followers' reference diode ten times too wide, the
+model's IIP3 of the mismatch samples falls to about -12 to -13 dBm and the mismatch row fails.
+
 The records of the make targets, each run on 2026-12-25, add the following:
 
 - Mismatch (`runs/mismatch.txt`): over 30 fixed seeds at tt the two-tone IIP3 on the extracted
-  core lies between -1.10 and +1.79 dBm, and `sb - sa` within 0.42 mV. On the schematic, the
-  servo sits 2.5 to 41.8 mV above each seed's own input-pair gm3 null. The two halves run
-  different netlists, so their seeds draw different mismatch.
+  core lies between -1.10 and +1.79 dBm, the model's IIP3 between -0.73 and +1.30 dBm, and the
+  model minus the transistors between -0.49 and +0.38 dB seed by seed. `sb - sa` stays within
+  0.42 mV. On the schematic, the servo sits 2.5 to 41.8 mV above each seed's own input-pair gm3
+  null. The extracted and schematic runs have different netlists, so their seeds draw different
+  mismatch.
+- Gate bias (`runs/bias_sweep.txt`, `runs/model_bias.txt`, extracted): with vg forced open loop,
+  the two-tone IIP3 peaks about 50 mV below the servo's point, at +6.6 dBm at tt and ss_hot, and
+  the model puts the peak 50 to 60 mV below it. The datasheet explains why.
 - Crossings (`runs/crossings.txt`): at the five further crossings every block bench works and
   every row that they show is met. The worst noise figure there is 4.25 dB and the worst
   linearity-mode S11 is -9.35 dB, both at ff, 85 C, 1.71 V with passives high.
@@ -94,7 +106,8 @@ reason.
 ## Running it
 
 You need the `signoff` command, ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Magic,
-Netgen and KLayout, Python 3 with numpy, make and patch. `signoff` is the project's sign-off tool.
+Netgen and KLayout, Python 3, make and patch. The Python packages (numpy, scipy, pytest,
+matplotlib) are installed from `requirements.txt` into `.venv` by `make venv`. `signoff` is the project's sign-off tool.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -104,7 +117,7 @@ CI run, tests included, took 12.5 minutes on 8 cores:
 
     make signoff
 
-Pass the tests of the measurement code:
+Pass the tests of the measurement and model code:
 
     make test
 
@@ -113,7 +126,7 @@ The longer design runs are make targets, and each records its result in `runs/`,
 | Target | What it runs |
 |---|---|
 | `make crossings` | each block's shortest bench at the crossings of the ranges in `benches/crossings.toml` |
-| `make mismatch` | the two-tone bench and the open-loop null over 30 fixed seeds at tt |
+| `make mismatch` | the two-tone bench, the model and the open-loop null over 30 fixed seeds at tt |
 | `make ladder` | the ladder steps around vg and the servo's point against the input pair's own gm3 null, every corner |
 | `make noise-record` | each instance's share of the noise factor at tt, ss_hot and the worst crossing, and the input device's gamma at 3 mA |
 | `make window` | open-loop sweep of vg across the clamp window, every corner (also a row of the sign-off) |
@@ -121,6 +134,10 @@ The longer design runs are make targets, and each records its result in `runs/`,
 | `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
 | `make blocks` | the OTA and mode switch benches, every corner |
 | `make layout-png` | the picture of the core layout in `doc/` |
+| `make pin-sweep` | two tones from -40 to -10 dBm a tone at tt, linearity mode |
+| `make bias-sweep` | the two-tone IIP3 with vg forced from 100 mV below to 50 mV above the servo's point, at tt and ss_hot |
+| `make model-bias` | the model's IIP3 at the same forced points |
+| `make plots` | the datasheet's curves in `doc/`, from the folders of `make signoff`, `make pin-sweep`, `make bias-sweep` and `make model-bias` |
 
 Each record names the netlist that it ran. `make mismatch` and `make ladder` probe the input
 devices by name, so their open-loop part runs on the schematic.
@@ -146,8 +163,9 @@ settles within about 10 us of power-up.
 | `layout/` | the Magic script that draws `lna_core`, and the script of its picture |
 | `benches/` | ngspice decks, the crossing corners and the mismatch rows of the make targets |
 | `measure/` | the Python that turns waveforms into figures, run as `python3 -m measure NAME` |
+| `model/` | the distortion model, run by the sign-off as `python3 -m model agreement` and `python3 -m model mismatch` |
 | `scripts/` | the derived configurations and the mismatch table of the make targets |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design notes and the layout picture, which `make layout-png` makes |
+| `tests/` | tests of the measurement and model code, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its curves (`make plots`), the design review, the design notes and the layout picture (`make layout-png`) |
 | `runs/` | results recorded by the longer make targets |
