@@ -241,6 +241,16 @@ extracted):
 
 .. image:: plot_loop.png
 
+Layout
+------
+
+The core is drawn by ``layout/lna_core.tcl`` with Magic's SKY130 device generators and covers
+7868 um2. The input pair and the eight replica units share one row in common-centroid order with
+dummies at both ends, and the cascodes, MIMs and resistors sit beside them. The picture is made
+by ``make layout-png``:
+
+.. image:: lna_core_layout.png
+
 Linearity against gate bias
 ---------------------------
 
