@@ -21,8 +21,18 @@ def agreement(directory, header, netlist):
              for mode in ("gain", "linearity")}
     running = {mode: bench.start(folder) for mode, folder in tones.items()}
     say("model: two-tone runs started in both modes")
+    try:
+        return compare(directory, header, netlist, tones, running)
+    finally:
+        # Stop the transients of a failed comparison
+        for process in running.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
-    # Model points while the transients run
+
+def compare(directory, header, netlist, tones, running):
+    """Model points while the transients run, then the transistors' IIP3 of each mode."""
     figures = {}
     model_iip3 = {}
     for mode in ("gain", "linearity"):

@@ -112,8 +112,8 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OP
 everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
-`signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). The whole
-CI run, tests included, took 12.5 minutes on 8 cores:
+`signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). Start it in
+the background, because the extracted two-tone runs take about 4 CPU minutes each:
 
     make signoff
 
