@@ -51,7 +51,9 @@ iinjoa 0 outp dc 0 ac 0
 iinjob 0 outn dc 0 ac 0
 
 * Forcing for the sweeps, parked behind 1 TOhm
-* Each control has a level source and a ramp source in series.
+* Each control has a level source and a ramp source in series. The resistors
+* drop to 1 Ohm, because at 1 mOhm some ramps' operating points fell back to a
+* transient one. The fit reads the node voltages, so the drop does not matter.
 vgatea gatelevela 0 0.8
 vrampga gatea gatelevela 0
 rgatea gatea xdut.gp 1e12
@@ -103,7 +105,7 @@ let vg_forced = vg + v(knob_offset)
 if force > 0.5
   alter vlevel dc = $&vg_forced
   alter rloop r=1e12
-  alter rforce r=1m
+  alter rforce r=1
   op
   let vg = v(vg)
   let vg_mirror = v(xdut.vg_mirror)
@@ -224,8 +226,8 @@ option reltol=1e-6 abstol=1e-15 vntol=1e-10
 * Input device a: ID against VGS at five drain levels, then against VDS
 alter vgatea dc = $point_gate_a
 alter vdraina dc = $point_drain_a
-alter rgatea r=1m
-alter rdraina r=1m
+alter rgatea r=1
+alter rdraina r=1
 foreach shift -100 -50 0 50 100
   let level = $shift/1000
   alter @vrampga[pwl] = [ 0 0 0.2m -0.1 1.2m 0.1 ]
@@ -250,8 +252,8 @@ alter rdraina r=1e12
 * Input device b: ID against VGS at five drain levels, then against VDS
 alter vgateb dc = $point_gate_b
 alter vdrainb dc = $point_drain_b
-alter rgateb r=1m
-alter rdrainb r=1m
+alter rgateb r=1
+alter rdrainb r=1
 foreach shift -100 -50 0 50 100
   let level = $shift/1000
   alter @vrampgb[pwl] = [ 0 0 0.2m -0.1 1.2m 0.1 ]
@@ -277,8 +279,8 @@ alter rdrainb r=1e12
 * gate-source voltage at five output levels, then against the output level
 alter vfola dc = $point_follower_a
 alter vouta dc = $point_out_a
-alter rfola r=1m
-alter routa r=1m
+alter rfola r=1
+alter routa r=1
 foreach shift -150 -75 0 75 150
   let level = $shift/1000
   let low = level - 0.15
@@ -306,8 +308,8 @@ alter routa r=1e12
 * gate-source voltage at five output levels, then against the output level
 alter vfolb dc = $point_follower_b
 alter voutb dc = $point_out_b
-alter rfolb r=1m
-alter routb r=1m
+alter rfolb r=1
+alter routb r=1
 foreach shift -150 -75 0 75 150
   let level = $shift/1000
   let low = level - 0.15

@@ -224,3 +224,10 @@ IIP3 peak below the servo's point
   servo is left aimed at the null, because the peak is under 25 mV wide at 2 dB down while the
   servo's point spreads by 13.6 mV sigma over the mismatch samples, so a shifted target would gain
   a few dB at best. A finer sweep between -75 and -25 mV has not been run.
+
+Forcing at 1 mOhm failed the planted follower fault
+  The first sign-off with the second planted fault (the followers' reference diode ten times too
+  wide) did not count it as caught. At seed 8 three ramps' operating points fell back to a
+  transient one, so the row had no value rather than a failing one. With the forcing resistors
+  at 1 Ohm instead of 1 mOhm every operating point converged, and the model read -13.06 dBm at
+  that seed either way.
