@@ -231,3 +231,11 @@ Forcing at 1 mOhm failed the planted follower fault
   transient one, so the row had no value rather than a failing one. With the forcing resistors
   at 1 Ohm instead of 1 mOhm every operating point converged, and the model read -13.06 dBm at
   that seed either way.
+
+Ramp operating points still fell back at one nominal seed
+  With 1 Ohm forcing, the next sign-off lost seed 2 of the mismatch row, where three of the output
+  stage's ramps began from a transient operating point. Each ramp computes its own operating
+  point, and under signoff's setting some of them fall back even at the point itself. The model's
+  log check now covers the deck only up to its sweeps, where the servo's point and every .ac are
+  made, and the fit instead checks that each device's sweeps give the operating point's current
+  (within 0.2 % and 2 uA). Seed 2 then reads -0.584 dBm, as in the run before.

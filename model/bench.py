@@ -6,8 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from measure.common import MeasureError
-from measure.runlog import check_log
+from measure.runlog import operating_point_faults
 from model.common import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -16,6 +15,9 @@ TWO_TONE_DECK = ROOT / "benches" / "iip3_linear.sp"
 TOP = ROOT / "circuits" / "cisna.spice"
 
 MODE_LEVEL = {"gain": "0", "linearity": "{vdd}"}
+
+# Line that the point deck prints before its sweeps
+SWEEP_MARKER = "model_point: sweeps follow"
 
 
 def environment():
@@ -82,17 +84,25 @@ def start(folder):
 
 
 def finish(folder, process):
+    """Fail on ngspice's exit code, its errors, or a fallback operating point before the sweeps.
+
+    Each sweep's transient computes its own operating point, which can fall back to a
+    transient one. Its forced nodes pin the swept device, and the fit checks that
+    the sweeps pass through the deck's true operating point, so a fallback there is
+    let through. Everything before the sweeps must come from a true operating point.
+    """
     code = process.wait()
     if code != 0:
         raise ModelError(f"ngspice exited with {code} in {folder.name}; see its run.log")
     text = (folder / "run.log").read_text(errors="replace")
+    if not text.strip():
+        raise ModelError(f"{folder.name}: run.log is empty")
     errors = [line.strip() for line in text.splitlines() if line.lower().startswith("error")]
     if errors:
         raise ModelError(f"ngspice errors in {folder.name}: " + "; ".join(dict.fromkeys(errors)))
-    try:
-        check_log(folder)
-    except MeasureError as error:
-        raise ModelError(f"{folder.name}: {error}") from None
+    faults = operating_point_faults(text.split(SWEEP_MARKER)[0])
+    if faults:
+        raise ModelError(f"{folder.name}: operating point not trustworthy: " + "; ".join(dict.fromkeys(faults)))
 
 
 def run(folder):

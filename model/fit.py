@@ -6,6 +6,9 @@ import numpy as np
 
 from model.common import ModelError
 
+# Largest distance of the fit from the operating point's current
+POINT_TOLERANCE = (2e-3, 2e-6)
+
 # Local fit of each kind: total degree, degree in the second control, and the
 # window on each control about the point
 FIT = {
@@ -74,6 +77,15 @@ def fit(sweeps):
 
     coefficient = {power: value / first_window ** power[0] / second_window ** power[1]
                    for power, value in zip(powers, solution)}
+
+    # Check that the sweeps pass through the operating point's current
+    relative, absolute = POINT_TOLERANCE
+    expected = sweeps.point.current
+    if abs(coefficient[(0, 0)] - expected) > relative * abs(expected) + absolute:
+        raise ModelError(
+            f"the {sweeps.kind.name} sweeps give {coefficient[(0, 0)]:.6g} A at the point, "
+            f"where the operating point has {expected:.6g} A"
+        )
     result = Coefficients(**{name: float(coefficient[power]) for name, power in TERMS.items()})
     if not result.gm1 > 0:
         raise ModelError(f"{sweeps.kind.name} gm1 is {result.gm1:.4g} S: the device is not conducting at the point")

@@ -40,8 +40,11 @@ KINDS = (INPUT, OUTPUT)
 
 @dataclass
 class Point:
+    """The two controls at the operating point, and the current that the sweeps must give there."""
+
     first: float
     second: float
+    current: float
 
 
 @dataclass
@@ -64,7 +67,7 @@ def read_sweep(path, kind):
 
 def read_point(path, kind, half):
     names = {
-        "input": ("gate", "source", "drain"),
+        "input": ("gate", "source", "drain", "id"),
         "output": ("follower", "out"),
     }[kind.name]
     columns = tuple(f"{name}_{half}" for name in names)
@@ -74,10 +77,12 @@ def read_point(path, kind, half):
         raise ModelError(f"operating point {Path(path).name}: {error}") from None
     values = [float(table[name][0]) for name in columns]
     if kind.name == "input":
-        gate, source, drain = values
-        return Point(first=gate - source, second=drain - source)
+        gate, source, drain, current = values
+        return Point(first=gate - source, second=drain - source, current=current)
+
+    # The forcing source at the output carries no current at the point
     follower, out = values
-    return Point(first=follower - out, second=out)
+    return Point(first=follower - out, second=out, current=0.0)
 
 
 def check_reach(name, values, centre, reach):

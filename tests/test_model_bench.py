@@ -41,3 +41,25 @@ def test_failed_run_fails(tmp_path):
     (folder / "deck.sp").write_text("* broken\nr1 a 0 1k\n.control\nop\nprint v(nowhere)\nquit 1\n.endc\n.end\n")
     with pytest.raises(ModelError):
         bench.run(folder)
+
+
+class Finished:
+    def wait(self):
+        return 0
+
+
+def test_fallback_before_the_sweeps_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\n" + bench.SWEEP_MARKER + "\n")
+    with pytest.raises(ModelError, match="operating point not trustworthy"):
+        bench.finish(tmp_path, Finished())
+
+
+def test_fallback_within_the_sweeps_passes(tmp_path):
+    (tmp_path / "run.log").write_text("op done\n" + bench.SWEEP_MARKER + "\nNote: Transient op started\n")
+    bench.finish(tmp_path, Finished())
+
+
+def test_fallback_in_a_deck_without_sweeps_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Transient op started\nNote: Transient op finished successfully\n")
+    with pytest.raises(ModelError, match="operating point not trustworthy"):
+        bench.finish(tmp_path, Finished())

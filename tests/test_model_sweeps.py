@@ -76,3 +76,16 @@ def test_device_that_does_not_conduct_fails(tmp_path):
     write_input_sweeps(tmp_path, DEVICE.with_changes(gm1=-DEVICE.gm1))
     with pytest.raises(ModelError, match="not conducting"):
         fit(read_device(tmp_path, INPUT, "a"))
+
+
+def test_sweeps_off_the_point_current_fail(tmp_path):
+    write_input_sweeps(tmp_path)
+    path = tmp_path / "device_op.txt"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    values = lines[1].split()
+    column = header.index("id_a")
+    values[column] = f"{float(values[column]) * 1.01:.8e}"
+    path.write_text(lines[0] + "\n" + " ".join(values) + "\n")
+    with pytest.raises(ModelError, match="input sweeps give .* at the point"):
+        fit(read_device(tmp_path, INPUT, "a"))
