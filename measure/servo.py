@@ -52,9 +52,15 @@ def check(directory):
     """
     directory = Path(directory)
     check_log(directory)
+    note("servo_op.txt: run.log clean")
+    return read_point(directory)
+
+
+def read_point(directory):
+    """The servo figures of servo_op.txt, for a caller that has checked the log itself."""
     names = ("vg", "vg_mirror", "sa", "sb", "vdd")
-    table = read_wrdata(directory / "servo_op.txt", real_names=names)
+    table = read_wrdata(Path(directory) / "servo_op.txt", real_names=names)
     if len(table) != 1:
         raise MeasureError(f"servo_op.txt: {len(table)} rows, expected one")
-    note("servo_op.txt: operating point read, run.log clean")
+    note("servo_op.txt: operating point read")
     return figures(*(table[name][0] for name in names))

@@ -65,7 +65,7 @@ def mismatch(directory, header, netlist):
     folder = bench.point_folder(directory, "point_linearity", header, netlist, "linearity")
     bench.run(folder)
     try:
-        point = servo.check(folder)
+        point = servo.read_point(folder)
     except MeasureError as error:
         raise ModelError(f"servo point: {error}") from None
     prediction = predict(folder)
