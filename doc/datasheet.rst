@@ -143,7 +143,7 @@ from the available source power to the differential output, with the mixer load.
      - ``make signoff``, ``model`` bench, two-tone part, extracted, tt only
    * - IIP3 from the model
      -
-     - -1.27 dBm
+     - -1.26 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - Supply power
@@ -178,7 +178,7 @@ from the available source power to the differential output, with the mixer load.
      - ``make signoff``, ``iip3_linear``, extracted
    * - IIP3 from the model
      -
-     - -0.19 dBm
+     - -0.18 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - IIP3 of the worst of 30 mismatch samples, model
@@ -306,11 +306,11 @@ prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same
      - Two-tone on transistors
      - Model minus transistors
    * - Gain mode
-     - -1.27 dBm
+     - -1.26 dBm
      - -1.65 dBm
      - +0.39 dB
    * - Linearity mode
-     - -0.19 dBm
+     - -0.18 dBm
      - -0.39 dBm
      - +0.20 dB
 
