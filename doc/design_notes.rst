@@ -239,3 +239,6 @@ Ramp operating points still fell back at one nominal seed
   log check now covers the deck only up to its sweeps, where the servo's point and every .ac are
   made, and the fit instead checks that each device's sweeps give the operating point's current
   (within 0.2 % and 2 uA). Seed 2 then reads -0.584 dBm, as in the run before.
+  The sign-off after that still lost seed 2, because the mismatch bench's servo figures came
+  from the servo check, which reads the whole log once more. They are now read from the point
+  file alone, after the bench's own check of the log up to the sweeps.
