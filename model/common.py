@@ -2,7 +2,8 @@
 
 import math
 
-SOURCE_OHM = 100.0
+from measure.common import SOURCE_OHM, amplitude_to_dbm, available_amplitude
+
 TONES_HZ = (895e6, 905e6)
 PRODUCTS_HZ = (885e6, 915e6)
 SPACING_HZ = 10e6
@@ -22,9 +23,9 @@ def decibels(ratio):
 
 def available_dbm(emf_amplitude, ohm=SOURCE_OHM):
     """Available power of a source of peak EMF emf_amplitude into a matched load."""
-    return 10.0 * math.log10(emf_amplitude**2 / (8.0 * ohm)) + 30.0
+    return amplitude_to_dbm(emf_amplitude / 2.0, ohm)
 
 
 def emf_amplitude(power_dbm, ohm=SOURCE_OHM):
     """Inverse of available_dbm."""
-    return math.sqrt(8.0 * ohm * 10.0 ** ((power_dbm - 30.0) / 10.0))
+    return 2.0 * available_amplitude(power_dbm, ohm)
