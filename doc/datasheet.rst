@@ -108,9 +108,11 @@ Electrical characteristics
 Each figure names the run that made it. "Extracted" means that the core ``lna_core`` was
 simulated as Magic extracted it, with capacitance, and every other block (bias, mode switch,
 ladder, OTA, followers, coils) from its schematic. Minimum and maximum are taken over the corners
-of ``make signoff`` at 1.8 V nominal: tt, ss_cold, ss_hot, ff_cold, ff_hot (1.71 V at cold and
-1.89 V at hot, -40 C and 85 C) and ss_cold_low_rc (ss, -40 C, 1.71 V, passives low). Gain is
-from the available source power to the differential output, with the mixer load.
+of ``make signoff``: tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.71 V, passives high, -40 C and
+85 C), ff_cold and ff_hot (ff, 1.89 V, passives low, -40 C and 85 C) and ss_cold_low_rc (ss,
+-40 C, 1.71 V, passives low). Gain is the voltage gain that the benches measure, the differential
+output with the mixer load over half the source EMF, which is the input voltage of a matched
+amplifier.
 
 .. list-table:: Gain mode
    :header-rows: 1
@@ -205,7 +207,7 @@ from the available source power to the differential output, with the mixer load.
      - 0.63 us
      - 3.71 us
      - 7.76 us
-     - ``make signoff``, ``servo_loop`` and ``function``, extracted
+     - ``make signoff``, ``function``, extracted
    * - Servo phase margin
      - 76.4 deg
      - 78.9 deg

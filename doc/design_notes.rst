@@ -6,8 +6,9 @@ its fix. Figures are from the schematic at tt unless a corner is named.
 
 Input resonance too high
   The first core, with a 28 um square MIM and a 13 nH gate coil, resonated near 990 MHz, because
-  the MIM gave less than the 1.6 pF assumed. The MIM is now 33 um square (Ct near 2 pF) and the
-  gate coil 11 nH, which centres the input near 906 MHz.
+  the MIM gave less than the 1.6 pF assumed. The MIM was made 33 um square (Ct near 2 pF) with an
+  11 nH gate coil, which centred the input near 906 MHz. The noise fix below later set it to
+  28 um square (Ct near 1.65 pF) with Lg 16 nH and Ls 3.2 nH.
 
 Core current 10 % low in gain mode
   The input device carried 2.69 mA instead of 3.0 mA. The nMOS copy of iref ran at a higher VDS
