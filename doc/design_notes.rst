@@ -20,8 +20,12 @@ Servo OTA mirror oscillated near 16 MHz
   drains clear of triode. The follower adds a second pole inside the diode loop, and the closed
   servo oscillated from its operating point with 0.6 V swings on the mirror gate and 50 mV on vg.
   The loop-gain analysis at the OTA output showed 83 degrees of margin, because the instability
-  lies inside the OTA. A 1.4 pF MIM on the mirror node now makes that node's pole dominant. The
-  ``function`` bench at every corner is the run that would show a return of it.
+  lies inside the OTA. A 1.4 pF MIM (27 um square) on the mirror node then made that node's pole
+  dominant. With the degenerated load of a later cut the MIM was reduced to 12 um square, about
+  0.3 pF. The ``mirror_loop`` bench of ``make blocks`` breaks the loop at the follower's gate
+  inside the whole IP, core extracted, and reads 68.0 to 69.1 degrees of phase margin and 18.3 to
+  21.8 dB of gain margin over the six corners (``runs/blocks.txt``). Without the MIM it reads
+  38 degrees at tt.
 
 Cascode gate undecoupled
   The oscillation above moved ``vcas`` by 20 mV, because ``vcas`` is a 30 kOhm node that feeds both

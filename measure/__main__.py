@@ -10,6 +10,7 @@ COMMANDS = {
     "contributors": (contributors.from_directory, False),
     "function": (function.from_directory, False),
     "loop": (loop.from_directory, True),
+    "mirror_loop": (loop.with_gain_margin, True),
     "noise": (noise.from_directory, True),
     "power": (power.from_directory, False),
     "servo": (servo.check, False),

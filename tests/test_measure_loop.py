@@ -2,6 +2,7 @@
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from measure import loop
 from measure.common import MeasureError
@@ -105,3 +106,47 @@ def test_garbled_run_fails(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         loop.from_directory(tmp_path)
+
+
+def three_pole(frequency):
+    return two_pole(frequency) / (1 + 2j * np.pi * frequency / (2 * np.pi * 5e6))
+
+
+def test_gain_margin_of_known_loop():
+    print("gain margin of a three-pole loop against a root of its phase")
+    def phase_past(frequency):
+        return np.degrees(np.arctan(frequency / 1e3) + np.arctan(frequency / 1e6) + np.arctan(frequency / 5e6)) - 180
+
+    crossing = brentq(phase_past, 1e6, 1e8)
+    expected = -20 * np.log10(abs(three_pole(np.array([crossing]))[0]))
+    assert loop.gain_margin(FREQUENCY, three_pole(FREQUENCY)) == pytest.approx(expected, abs=0.05)
+    assert 10 < expected < 20
+
+
+def test_gain_margin_falls_with_gain():
+    print("twice the loop gain must cost 6 dB of gain margin")
+    margin = loop.gain_margin(FREQUENCY, three_pole(FREQUENCY))
+    assert loop.gain_margin(FREQUENCY, 2 * three_pole(FREQUENCY)) == pytest.approx(margin - 20 * np.log10(2), abs=0.01)
+
+
+def test_second_crossing_fails():
+    print("a loop gain that climbs back over one must fail")
+    bump = 5 / (1 + 4j * (FREQUENCY / 50e6 - 50e6 / FREQUENCY))
+    with pytest.raises(MeasureError, match="again"):
+        loop.gain_margin(FREQUENCY, three_pole(FREQUENCY) + bump)
+
+
+def test_phase_short_of_180_fails():
+    print("a loop whose phase never reaches -180 degrees must fail")
+    with pytest.raises(MeasureError, match="never reaches"):
+        loop.gain_margin(FREQUENCY, two_pole(FREQUENCY))
+
+
+def test_gain_margin_from_directory(tmp_path):
+    print("figures with the gain margin from deck files")
+    gain = three_pole(FREQUENCY)
+    write_runs(tmp_path, FREQUENCY, *injections(gain, 1.0, 1e9 + 0 * FREQUENCY))
+    figures = loop.with_gain_margin(tmp_path)
+    assert figures["gain_margin_db"] == pytest.approx(loop.gain_margin(FREQUENCY, gain), abs=0.01)
+    assert set(figures) == {"phase_margin_deg", "crossover_khz", "dc_gain_db", "gain_margin_db"}
+    assert figures["phase_margin_deg"] == pytest.approx(loop.margins(FREQUENCY, gain)[2], abs=0.01)
