@@ -246,3 +246,19 @@ Ramp operating points still fell back at one nominal seed
   The sign-off after that still lost seed 2, because the mismatch bench's servo figures came
   from the servo check, which reads the whole log once more. They are now read from the point
   file alone, after the bench's own check of the log up to the sweeps.
+
+Servo loops, gate settling and the input pair's null
+----------------------------------------------------
+
+These failures were met when the OTA's inner loop, the gates' settling after a mode switch and the
+servo's offset from the input pair's null were measured on their own.
+
+Input pair's null taken along the whole circuit
+  ``core_null`` found each input device's gm3 null by sweeping vg with the loop open, so the
+  device's drain and source moved with its gate through the source coil's resistance and the
+  cascode. That null lay 17.6 to 40.1 mV below the servo's point over the corners and was quoted
+  as the servo's offset from the device. The deck now holds each input device's drain and source
+  at their servo-point voltages through 1 mOhm (VDS moves by 13 uV at tt) and sweeps the gate
+  again in the same run. At fixed VDS the servo sits 1.9 mV above the device's null at tt, and
+  from 11.2 mV below (ff_hot) to 7.0 mV above (ss_cold) over the six corners, on the schematic
+  (``runs/ladder.txt``). The whole-circuit figure is kept as ``servo_above_circuit_null_mv``.
