@@ -262,3 +262,13 @@ Input pair's null taken along the whole circuit
   again in the same run. At fixed VDS the servo sits 1.9 mV above the device's null at tt, and
   from 11.2 mV below (ff_hot) to 7.0 mV above (ss_cold) over the six corners, on the schematic
   (``runs/ladder.txt``). The whole-circuit figure is kept as ``servo_above_circuit_null_mv``.
+
+Gates settle far later than vg after a mode switch
+  Only vg was timed after a switch to linearity mode, and it settles to 1 mV within 4.6 us at tt.
+  The gates follow through the bias block's feed, where each coupling capacitor charges through
+  its own 12.9 kOhm feed resistor and the 11.4 kOhm filter resistor that both gates share. For
+  the common-mode step this is about 36 kOhm, not the 21 kOhm of one path, and with 1 nF the
+  gates' time constant is 36 us at tt. From a step of 58 mV, ``gp`` and ``gn`` reach 1 mV of their
+  final value 137 us after the switch at tt and 161 us at ss_hot, the slowest of the six corners,
+  core extracted (``runs/gate_settling.txt``). The gates, not vg, set the time until the gain is
+  steady after a switch.

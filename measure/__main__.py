@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import ac, contributors, function, loop, noise, post, power, servo, twotone, window
+from measure import ac, contributors, function, loop, noise, post, power, servo, settling, twotone, window
 
 # Each command: the figures of one bench, and whether it takes --servo
 COMMANDS = {
@@ -14,6 +14,7 @@ COMMANDS = {
     "noise": (noise.from_directory, True),
     "power": (power.from_directory, False),
     "servo": (servo.check, False),
+    "settling": (settling.from_directory, False),
     "twotone": (twotone.from_directory, True),
     "window": (window.from_directory, False),
 }
