@@ -21,8 +21,12 @@ Servo OTA mirror oscillated near 16 MHz
   drains clear of triode. The follower adds a second pole inside the diode loop, and the closed
   servo oscillated from its operating point with 0.6 V swings on the mirror gate and 50 mV on vg.
   The loop-gain analysis at the OTA output showed 83 degrees of margin, because the instability
-  lies inside the OTA. A 1.4 pF MIM on the mirror node now makes that node's pole dominant. The
-  ``function`` bench at every corner is the run that would show a return of it.
+  lies inside the OTA. A 1.4 pF MIM (27 um square) on the mirror node then made that node's pole
+  dominant. With the degenerated load of a later cut the MIM was reduced to 12 um square, about
+  0.3 pF. The ``mirror_loop`` bench of ``make blocks`` breaks the loop at the follower's gate
+  inside the whole IP, core extracted, and reads 68.0 to 69.1 degrees of phase margin and 18.3 to
+  21.8 dB of gain margin over the six corners (``runs/blocks.txt``). Without the MIM it reads
+  38 degrees at tt.
 
 Cascode gate undecoupled
   The oscillation above moved ``vcas`` by 20 mV, because ``vcas`` is a 30 kOhm node that feeds both
@@ -243,3 +247,29 @@ Ramp operating points still fell back at one nominal seed
   The sign-off after that still lost seed 2, because the mismatch bench's servo figures came
   from the servo check, which reads the whole log once more. They are now read from the point
   file alone, after the bench's own check of the log up to the sweeps.
+
+Servo loops, gate settling and the input pair's null
+----------------------------------------------------
+
+These failures were met when the OTA's inner loop, the gates' settling after a mode switch and the
+servo's offset from the input pair's null were measured on their own.
+
+Input pair's null taken along the whole circuit
+  ``core_null`` found each input device's gm3 null by sweeping vg with the loop open, so the
+  device's drain and source moved with its gate through the source coil's resistance and the
+  cascode. That null lay 17.6 to 40.1 mV below the servo's point over the corners and was quoted
+  as the servo's offset from the device. The deck now holds each input device's drain and source
+  at their servo-point voltages through 1 mOhm (VDS moves by 13 uV at tt) and sweeps the gate
+  again in the same run. At fixed VDS the servo sits 1.9 mV above the device's null at tt, and
+  from 11.2 mV below (ff_hot) to 7.0 mV above (ss_cold) over the six corners, on the schematic
+  (``runs/ladder.txt``). The whole-circuit figure is kept as ``servo_above_circuit_null_mv``.
+
+Gates settle far later than vg after a mode switch
+  Only vg was timed after a switch to linearity mode, and it settles to 1 mV within 4.6 us at tt.
+  The gates follow through the bias block's feed, where each coupling capacitor charges through
+  its own 12.9 kOhm feed resistor and the 11.4 kOhm filter resistor that both gates share. For
+  the common-mode step this is about 36 kOhm, not the 21 kOhm of one path, and with 1 nF the
+  gates' time constant is 36 us at tt. From a step of 58 mV, ``gp`` and ``gn`` reach 1 mV of their
+  final value 137 us after the switch at tt and 161 us at ss_hot, the slowest of the six corners,
+  core extracted (``runs/gate_settling.txt``). The gates, not vg, set the time until the gain is
+  steady after a switch.

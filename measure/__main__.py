@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import ac, contributors, function, loop, noise, post, power, servo, twotone, window
+from measure import ac, contributors, function, loop, noise, post, power, servo, settling, twotone, window
 
 # Each command: the figures of one bench, and whether it takes --servo
 COMMANDS = {
@@ -10,9 +10,11 @@ COMMANDS = {
     "contributors": (contributors.from_directory, False),
     "function": (function.from_directory, False),
     "loop": (loop.from_directory, True),
+    "mirror_loop": (loop.with_gain_margin, True),
     "noise": (noise.from_directory, True),
     "power": (power.from_directory, False),
     "servo": (servo.check, False),
+    "settling": (settling.from_directory, False),
     "twotone": (twotone.from_directory, True),
     "window": (window.from_directory, False),
 }
