@@ -51,6 +51,8 @@ let total = -i(vsupply)
 echo "gain_core $&core" >> power.txt
 echo "gain_followers $&followers" >> power.txt
 echo "gain_total $&total" >> power.txt
+let out_level = (v(outp) + v(outn))/2
+echo "gain_out_level $&out_level" >> power.txt
 
 alterparam mode_level=1
 reset
@@ -70,6 +72,8 @@ echo "linearity_core $&core" >> power.txt
 echo "linearity_followers $&followers" >> power.txt
 echo "linearity_quad_and_bias $&quad_and_bias" >> power.txt
 echo "linearity_total $&total" >> power.txt
+let out_level = (v(outp) + v(outn))/2
+echo "linearity_out_level $&out_level" >> power.txt
 .endc
 
 .end

@@ -16,13 +16,17 @@ def figures(values):
             raise MeasureError(f"{row} power is {watts:g} W; the supply must deliver power")
         results[figure] = 1e3 * watts
 
-    # Report extra rows as branch currents
-    for name, amperes in values.items():
-        if name not in MODES:
-            figure = f"{name}_ma"
-            if figure in results:
-                raise MeasureError(f"branch {name} clashes with another figure")
-            results[figure] = 1e3 * finite(name, amperes)
+    # Report output levels in volts and other extra rows as branch currents
+    for name, value in values.items():
+        if name in MODES:
+            continue
+        if name.endswith("_level"):
+            figure, scale = f"{name}_v", 1.0
+        else:
+            figure, scale = f"{name}_ma", 1e3
+        if figure in results:
+            raise MeasureError(f"row {name} clashes with another figure")
+        results[figure] = scale * finite(name, value)
     return results
 
 

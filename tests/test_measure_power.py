@@ -28,6 +28,13 @@ def test_branch_currents_read_in_milliamperes(tmp_path):
     assert figures["i_servo_ma"] == pytest.approx(-0.25)
 
 
+def test_output_levels_read_in_volts(tmp_path):
+    print("checking that an output level stays in volts beside a branch current")
+    figures = power.from_directory(write(tmp_path, "gain 0.0182\nlinearity 0.0195\ngain_out_level 0.514\ngain_core 6e-3\n"))
+    assert figures["gain_out_level_v"] == pytest.approx(0.514)
+    assert figures["gain_core_ma"] == pytest.approx(6.0)
+
+
 def test_missing_mode_fails(tmp_path):
     with pytest.raises(MeasureError, match="missing linearity"):
         power.from_directory(write(tmp_path, "gain 0.0182\n"))
