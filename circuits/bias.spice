@@ -67,4 +67,19 @@ xcf vbf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xrfeedp vbf gp vss sky130_fd_pr__res_high_po_0p35 l=12
 xrfeedn vbf gn vss sky130_fd_pr__res_high_po_0p35 l=12
 
+* Estimated wire loads
+* Route length at 0.1 fF/um, as at the top level. The ports' routes are counted there.
+
+* Mirror gate line along the 18 pMOS units, 150 um
+cw_pgate pgate vss 15f
+
+* Reference cascode and finger, 5 um
+cw_refs refs vss 0.5f
+
+* Cascode bias resistor and diode, 10 um
+cw_vcasd vcasd vss 1f
+
+* Filter capacitor to both feed resistors, 100 um
+cw_vbf vbf vss 10f
+
 .ends bias

@@ -44,4 +44,10 @@ xcclamp iclamp vg sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 xpre_a vg enb pre_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpre_b pre_mid enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Estimated wire load
+* Route length at 0.1 fF/um, as at the top level. The ports' routes are counted there.
+
+* Between the two precharge devices, 5 um
+cw_pre_mid pre_mid vss 0.5f
+
 .ends mode_switch

@@ -31,4 +31,15 @@ xr4 vg t1n vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xr5 t1n t3mn vss sky130_fd_pr__res_high_po_1p41 l=11.8
 xr6 t3mn t3n vss sky130_fd_pr__res_high_po_1p41 l=11.8
 
+* Estimated wire loads
+* Route length at 0.1 fF/um, as at the top level. The ports' routes are counted there.
+
+* Gate lines of the sinks and of the top source, 40 um each
+cw_nbias nbias vss 4f
+cw_pbias pbias vss 4f
+
+* String links between segments, 15 um each
+cw_t3m t3m vss 2f
+cw_t3mn t3mn vss 2f
+
 .ends servo_ladder

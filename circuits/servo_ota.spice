@@ -95,4 +95,44 @@ xoffg pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xoffs stage1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffd drive en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Estimated wire loads
+* Route length at 0.1 fF/um, as at the top level. The ports' routes are counted there.
+
+* Enable inverter to the bias park device, 20 um
+cw_enb enb vss 2f
+
+* Gate line of the 15 bias-mirror units, 60 um
+cw_nbias nbias vss 6f
+
+* Input pair sources to the tail, 40 um
+cw_tail tail vss 4f
+
+* Pair drains to the loads and the followers, 40 um each
+cw_mirror mirror vss 4f
+cw_stage1 stage1 vss 4f
+
+* Load sources to their resistor strings, 10 um each
+cw_srcm srcm vss 1f
+cw_srcs srcs vss 1f
+
+* Links between the load resistor segments, 5 um each
+cw_rm1 rm1 vss 0.5f
+cw_rm2 rm2 vss 0.5f
+cw_rm3 rm3 vss 0.5f
+cw_rs1 rs1 vss 0.5f
+cw_rs2 rs2 vss 0.5f
+cw_rs3 rs3 vss 0.5f
+
+* Load gates, level-shift resistor and bias sinks, 40 um
+cw_pgate pgate vss 4f
+
+* Mirror follower to its resistor, 5 um
+cw_pfol pfol vss 0.5f
+
+* Signal follower to its sinks and the second stage, 30 um
+cw_drive drive vss 3f
+
+* Nulling resistor to the Miller capacitor, 10 um
+cw_zero zero vss 1f
+
 .ends servo_ota
