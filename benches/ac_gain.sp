@@ -30,6 +30,11 @@ rln outn 0 2k noisy=0
 
 xdut inp inn outp outn mode iref vdd 0 cisna
 
+* Gate load added by make match-margin, none in sign-off
+.param added_gate_load=0
+cgate_addp xdut.xbody.gp 0 {added_gate_load}
+cgate_addn xdut.xbody.gn 0 {added_gate_load}
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -30,6 +30,11 @@ rln outn 0 2k noisy=0
 
 xdut inp inn outp outn mode iref vdd 0 cisna
 
+* Gate load added by make match-margin, none in sign-off
+.param added_gate_load=0
+cgate_addp xdut.xbody.gp 0 {added_gate_load}
+cgate_addn xdut.xbody.gn 0 {added_gate_load}
+
 * Servo start inside the clamp window, replica sums near the null
 * Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution.
 .nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5
