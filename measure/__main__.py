@@ -2,12 +2,14 @@
 
 import sys
 
-from measure import ac, contributors, function, loop, noise, post, power, servo, twotone, window
+from measure import ac, compression, contributors, drains, function, loop, noise, post, power, servo, twotone, window
 
 # Each command: the figures of one bench, and whether it takes --servo
 COMMANDS = {
     "ac": (ac.from_directory, True),
+    "compression": (compression.from_directory, True),
     "contributors": (contributors.from_directory, False),
+    "drains": (drains.from_directory, True),
     "function": (function.from_directory, False),
     "loop": (loop.from_directory, True),
     "noise": (noise.from_directory, True),

@@ -47,6 +47,29 @@ def twotone_folder(directory):
     (directory / "levels.txt").write_text(f"lo -30\nhi -25\nt0 {start:.9e}\n")
 
 
+def compression_folder(directory):
+    lines = ["t0 1e-07"]
+    time = np.arange(79e-9, 120.5e-9, 19e-12)
+    for index, level in enumerate((-40, -38, -30, -20, -10, -6, -4), start=1):
+        x = available_amplitude(level) * np.cos(TWO_PI * 900e6 * time)
+        y = 3.0 * x - 12.0 * x**3
+        write_wrdata(directory / f"tone_{index}.txt", "time", time, {"outp": 0.7 + y / 2, "outn": 0.7 - y / 2})
+        lines.append(f"tone_{index} {level}")
+    (directory / "compression_levels.txt").write_text("\n".join(lines) + "\n")
+
+
+def drains_folder(directory):
+    start = 1e-7
+    time = np.arange(start - 1e-9, start + 201e-9, 4.7e-12)
+    x = sum(available_amplitude(-20.0) * np.cos(TWO_PI * f * time) for f in (895e6, 905e6))
+    columns = {}
+    for (plus, minus), gain, iip3 in ((("outp", "outn"), 2.0, 0.0), (("dp", "dn"), 3.0, 4.0)):
+        y = gain * x - gain * 4 / (3 * available_amplitude(iip3) ** 2) * x**3
+        columns.update({plus: 0.9 + y / 2, minus: 0.9 - y / 2})
+    write_wrdata(directory / "tones.txt", "time", time, columns)
+    (directory / "level.txt").write_text(f"level -20\nt0 {start:.9e}\n")
+
+
 def function_folder(directory):
     tone, end = 20e-6, 20.3e-6
     time = np.concatenate((np.arange(0, tone, 5e-9), np.arange(tone, end, 4e-12), [end]))
@@ -70,6 +93,11 @@ def servo_folder(directory):
 
 SCRIPTS = {
     "ac": (ac_folder, {"gain_db", "s11_db", "zin_re_ohm", "zin_im_ohm"}),
+    "compression": (compression_folder, {"gain_db", "p1db_dbm", "output_at_p1db_v", "expansion_db"}),
+    "drains": (
+        drains_folder,
+        {"level_dbm", "drain_gain_db", "drain_im3_dbc", "drain_iip3_dbm", "out_gain_db", "out_im3_dbc", "out_iip3_dbm"},
+    ),
     "noise": (noise_folder, {"nf_db"}),
     "twotone": (twotone_folder, {"iip3_dbm", "iip3_hi_dbm", "im3_slope", "im3_dbc"}),
     "function": (function_folder, {"settle_us", "gain_db"}),
@@ -120,6 +148,10 @@ def test_figures_carry_the_expected_values(tmp_path):
     assert values["function"]["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
     assert values["function"]["settle_us"] == pytest.approx(0.5 * np.log(0.3 / 5e-3), abs=0.01)
     assert values["power"]["gain_mode_mw"] == pytest.approx(18.2)
+    assert values["compression"]["gain_db"] == pytest.approx(20 * np.log10(3.0), abs=0.01)
+    # Each tone of a cubic falls by 3 A^2 / A_iip3^2, with -20 dBm against +4 and 0 dBm
+    assert values["drains"]["drain_gain_db"] == pytest.approx(20 * np.log10(3.0 * (1 - 3 * 10**-2.4)), abs=0.01)
+    assert values["drains"]["out_gain_db"] == pytest.approx(20 * np.log10(2.0 * (1 - 3 * 10**-2.0)), abs=0.01)
 
 
 @pytest.mark.parametrize("name", sorted(SCRIPTS))
@@ -171,7 +203,7 @@ def test_script_fails_without_signoff_dir():
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["ac", "noise", "twotone"])
+@pytest.mark.parametrize("name", ["ac", "compression", "drains", "noise", "twotone"])
 def test_servo_option_adds_the_servo_check(tmp_path, name):
     SCRIPTS[name][0](tmp_path)
     assert run(name, tmp_path, "--servo").returncode != 0
@@ -194,7 +226,7 @@ def test_servo_option_accepts_recovered_stepping(tmp_path):
 def test_package_needs_numpy_alone():
     code = (
         "import sys; sys.path.insert(0, sys.argv[1]);"
-        "import measure.ac, measure.noise, measure.twotone, measure.function, measure.power, measure.servo, measure.post;"
+        "import measure.ac, measure.compression, measure.drains, measure.noise, measure.twotone, measure.function, measure.power, measure.servo, measure.post;"
         "assert 'scipy' not in sys.modules"
     )
     subprocess.run([sys.executable, "-c", code, str(ROOT)], check=True, timeout=60)
