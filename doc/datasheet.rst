@@ -146,6 +146,11 @@ from the available source power to the differential output, with the mixer load.
      - -1.26 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
+   * - Input 1 dB compression point, one tone at 900 MHz
+     -
+     - -12.54 dBm
+     -
+     - ``make compression``, ``compression_gain``, extracted, tt only
    * - Supply power
      -
      - 19.27 mW
@@ -191,6 +196,31 @@ from the available source power to the differential output, with the mixer load.
      -
      -
      - ``make mismatch``, extracted, tt
+   * - Input 1 dB compression point, one tone at 900 MHz
+     -
+     - -11.34 dBm
+     -
+     - ``make compression``, ``compression_linear``, extracted, tt only
+   * - IM3 at the outputs, two tones of -20 and -15 dBm each
+     -
+     - -36.65 and -21.31 dBc
+     -
+     - ``make compression``, ``iip3_drains``, extracted, tt only
+   * - IIP3 at the outputs, from two tones of -20 and -15 dBm each
+     -
+     - -1.68 and -4.34 dBm
+     -
+     - ``make compression``, ``iip3_drains``, extracted, tt only
+   * - IM3 at the core's drains, two tones of -20 and -15 dBm each
+     -
+     - -48.88 and -38.64 dBc
+     -
+     - ``make compression``, ``iip3_drains``, extracted, tt only
+   * - IIP3 at the core's drains, from two tones of -20 and -15 dBm each
+     -
+     - 4.44 and 4.32 dBm
+     -
+     - ``make compression``, ``iip3_drains``, extracted, tt only
    * - Supply power
      -
      - 18.75 mW
@@ -240,6 +270,156 @@ The servo's loop gain at every corner (``make plots`` from ``make signoff``, ``s
 extracted):
 
 .. image:: plot_loop.png
+
+Large signals
+-------------
+
+The followers limit the large-signal range in both modes. Each follower's sink carries
+1.75 mA, while at 900 MHz the 1 pF and 2 kOhm load draws about 2 mA at 0.35 V peak (a hand
+estimate), so on the falling half of a large swing the follower runs out of current. With a
+single tone at 900 MHz the gain falls 1 dB below its small-signal value at -12.54 dBm in gain
+mode and at -11.34 dBm in linearity mode, where the differential output peaks at 0.71 and
+0.68 V (``make compression``, ``runs/compression.txt``, extracted, tt). Each gain is read from an
+FFT over 18 periods after 100 ns of settling, and the 18 periods before them must give the same
+gain within 0.01 dB.
+
+.. list-table:: Gain against the level of one tone at 900 MHz, tt
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Level
+     - Gain, gain mode
+     - Compression, gain mode
+     - Gain, linearity mode
+     - Compression, linearity mode
+   * - -40 dBm
+     - 17.50 dB
+     - 0.00 dB
+     - 16.03 dB
+     - 0.00 dB
+   * - -20 dBm
+     - 17.39 dB
+     - 0.11 dB
+     - 15.95 dB
+     - 0.08 dB
+   * - -15 dBm
+     - 17.07 dB
+     - 0.44 dB
+     - 15.73 dB
+     - 0.30 dB
+   * - -13 dBm
+     - 16.65 dB
+     - 0.85 dB
+     - 15.48 dB
+     - 0.55 dB
+   * - -12 dBm
+     - 16.30 dB
+     - 1.20 dB
+     - 15.25 dB
+     - 0.78 dB
+   * - -11 dBm
+     - 15.84 dB
+     - 1.66 dB
+     - 14.90 dB
+     - 1.13 dB
+   * - -10 dBm
+     - 15.27 dB
+     - 2.23 dB
+     - 14.43 dB
+     - 1.61 dB
+
+Two tones at 895 and 905 MHz in linearity mode, read both at the core's drains (``dp`` minus
+``dn``) and at the outputs, show where the distortion arises (``make compression``,
+``iip3_drains``, extracted, tt). Each IIP3 is extrapolated from its own level.
+
+.. list-table:: Two tones in linearity mode, tt
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Level a tone
+     - Tone gain, drains
+     - IM3, drains
+     - IIP3, drains
+     - Tone gain, outputs
+     - IM3, outputs
+     - IIP3, outputs
+   * - -20 dBm
+     - 17.31 dB
+     - -48.88 dBc
+     - 4.44 dBm
+     - 15.70 dB
+     - -36.65 dBc
+     - -1.68 dBm
+   * - -15 dBm
+     - 17.13 dB
+     - -38.64 dBc
+     - 4.32 dBm
+     - 14.47 dB
+     - -21.31 dBc
+     - -4.34 dBm
+
+From -20 to -15 dBm a tone the drains' IIP3 stays near +4.4 dBm and their tones compress by
+0.17 dB, while at the outputs the IIP3 falls by 2.7 dB and the tones compress by 1.2 dB. The IM3
+at the outputs grows 3.8 dB/dB there, so above -20 dBm a tone its IIP3 no longer describes a
+third-order intercept. The input pair and its loads stay weakly nonlinear well past the point
+where the followers fail.
+
+Wire loads and input match
+--------------------------
+
+Every net between the drawn core and the other blocks, and every net inside a schematic block,
+carries an estimated wire load to vss. Each is the route's length at 0.1 fF/um, the kit's figure
+for a 1.5 um met3 wire over field, or at 0.15 fF/um for the 5 um source routes. The largest are
+20 fF on each gate node (200 um to the gate coil and the feed resistor) and on each output, and
+15 fF on each source node and on the followers' shared bias. Both sides carry the same loads, and
+so do the four ladder taps. ``circuits/cisna.spice`` and the block netlists list each load with
+its route.
+
+The input match is the most sensitive to these loads, because the gate coil resonates with Ct
+near 1.65 pF. ``make match-margin`` (``runs/match_margin.txt``, extracted) adds capacitance on
+each gate node (``gp`` and ``gn``) and records the worst S11 from 860 to 960 MHz over the five
+corners and ss_cold_low_rc. ss_hot is the worst corner at every point.
+
+.. list-table:: Worst S11 with capacitance added on each gate node
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Added on each gate
+     - Gain mode
+     - Linearity mode
+   * - 0
+     - -12.15 dB
+     - -9.84 dB
+   * - 0.1 pF
+     - -11.19 dB
+     - -8.91 dB
+   * - 0.2 pF
+     - -10.25 dB
+     - -8.10 dB
+   * - 0.3 pF
+     - -9.37 dB
+     - -7.40 dB
+   * - 0.4 pF
+     - -8.58 dB
+     - -6.78 dB
+   * - 0.5 pF
+     - -7.87 dB
+     - -6.24 dB
+   * - 0.6 pF
+     - -7.24 dB
+     - -5.77 dB
+   * - 0.7 pF
+     - -6.68 dB
+     - -5.35 dB
+   * - 0.8 pF
+     - -6.18 dB
+     - -4.98 dB
+
+Interpolated linearly between the recorded points, the worst S11 reaches -7 dB with 0.36 pF
+added on each gate in linearity mode and with 0.64 pF in gain mode. The match therefore
+tolerates about 0.36 pF of gate capacitance beyond the estimate, 18 times the estimated gate
+route. Use this margin when you judge a change of the gate routing or of the gate coil's own
+capacitance.
 
 Layout
 ------

@@ -242,3 +242,20 @@ Ramp operating points still fell back at one nominal seed
   The sign-off after that still lost seed 2, because the mismatch bench's servo figures came
   from the servo check, which reads the whole log once more. They are now read from the point
   file alone, after the bench's own check of the log up to the sweeps.
+
+Large signals and wire loads
+----------------------------
+
+These failures were met while the compression was recorded and the wire loads were estimated.
+Figures come from ``signoff sim`` runs of the extracted core.
+
+Match margin record stopped on a row that it is meant to miss
+  The first ``make match-margin``, with up to 0.4 pF added on each gate, ended in an error although
+  every run had printed its figures. ``signoff sim`` exits 1 where a row misses its limit, and with
+  0.4 pF the linearity-mode S11 reads -6.78 dB at ss_hot. The target now ignores that exit status,
+  and the table script fails instead on any corner or load that printed no S11.
+
+Gate loads of 0.1 and 0.2 pF left -7 dB unbracketed
+  With 0.2 pF added on each gate the worst S11 was still -8.10 dB in linearity mode and -10.25 dB
+  in gain mode, so the tolerance at -7 dB could only have been extrapolated. The record now adds 0
+  to 0.8 pF in steps of 0.1 pF, and both modes cross -7 dB inside that range.
