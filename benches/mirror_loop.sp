@@ -24,10 +24,33 @@ xbias iref vbias gp gn vg_mirror iclamp vcas ib_buf ib_ladder ib_ota vdd vss bia
 xmode mode vg_mirror iclamp vg vbias vcas vcasr en enb vdd vss mode_switch
 xladder vg t3p t1p t1n t3n ib_ladder en enb vdd vss servo_ladder
 xota sb sa vg ib_ota en mirror follower_gate vdd vss servo_ota_open
+cw_gp gp vss 20f
+cw_gn gn vss 20f
+cw_sp sp vss 15f
+cw_sn sn vss 15f
+cw_dp dp vss 5f
+cw_dn dn vss 5f
+cw_vcas vcas vss 10f
+cw_vcasr vcasr vss 10f
+cw_t3p t3p vss 6f
+cw_t1p t1p vss 6f
+cw_t1n t1n vss 6f
+cw_t3n t3n vss 6f
+cw_sa sa vss 8f
+cw_sb sb vss 8f
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_vg vg vss 20f
 cw_vbias vbias vss 10f
+cw_vg_mirror vg_mirror vss 6f
+cw_iclamp iclamp vss 6f
+cw_ib_buf ib_buf vss 15f
+cw_ib_ladder ib_ladder vss 6f
+cw_ib_ota ib_ota vss 6f
+cw_en en vss 10f
+cw_enb enb vss 10f
+cw_mode mode vss 10f
+cw_iref iref vss 10f
 .ends cisna_mirror_open
 
 * Supply, reference and mode pin
