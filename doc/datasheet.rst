@@ -44,7 +44,7 @@ Ports
    * - ``inp``, ``inn``
      - in
      - RF input, 100 Ohm differential. Couple it through capacitors of at most 1 nF, because the
-       gate feed charges them through about 21 kOhm.
+       gate feed charges them through about 36 kOhm in common mode.
    * - ``outp``, ``outn``
      - out
      - follower outputs, each rated for 1 pF in parallel with 2 kOhm
@@ -95,11 +95,22 @@ Using the IP
 
 You select the mode before or after power-up. In gain mode the input devices carry 3.0 mA each
 and the gain and noise figure are at their best. In linearity mode the servo settles within
-8 us of a dead supply at the worst corner, and within about 7 us of a switch from gain mode. The
-servo has no trim and no digital control, and nothing has to be calibrated.
+8 us of a dead supply at the worst corner (``function``), and within about 7 us of a switch from
+gain mode (``start_after_mode_switch``). The servo has no trim and no digital control, and nothing
+has to be calibrated.
 
-Keep the coupling capacitors at 1 nF or less. With 100 pF the input gates settle within about
-10 us of power-up. The two outputs sit near 0.73 V at typical, so couple your mixer through
+The input gates follow the gate bias through the bias block's feed. Each gate has its own
+12.9 kOhm feed resistor and both share one 11.4 kOhm filter resistor, so in common mode each
+coupling capacitor charges through about 36 kOhm. A switch to linearity mode steps the gates by
+about 58 mV at tt. With 1 nF coupling capacitors ``gp`` and ``gn`` settle within 1 mV in 137 us
+at tt and 161 us at ss_hot, while vg itself settles in 4.6 us (``make gate-settling``,
+``runs/gate_settling.txt``, extracted). The settling time scales with your coupling capacitance,
+so keep it at 1 nF or less, and allow about 14 us per 100 pF after a mode change. With the 100 pF
+of the ``function`` bench the tone gain 24 us after a dead start lies within 0.1 dB of the
+small-signal gain.
+
+The two outputs sit near 0.51 V in gain mode and 0.72 V in linearity mode at tt (``make
+signoff``, ``power``), so a mode change steps them by about 0.21 V. Couple your mixer through
 capacitors if it needs another common-mode level.
 
 Electrical characteristics

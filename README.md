@@ -132,8 +132,12 @@ The longer design runs are make targets, and each records its result in `runs/`,
 | `make window` | open-loop sweep of vg across the clamp window, every corner (also a row of the sign-off) |
 | `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold (also rows of the sign-off, at every corner) |
 | `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
-| `make blocks` | the OTA and mode switch benches, every corner |
+| `make blocks` | the OTA and mode switch benches, and the OTA's mirror loop broken at the follower's gate inside the whole IP, every corner |
 | `make layout-png` | the picture of the core layout in `doc/` |
+| `make parasitics` | the null bench and the noise bench at tt (noise at ss_hot too) on the core extracted with wire resistance, beside the capacitance-only figures, with the layout script's estimates of bus drops and gate resistance |
+| `make compression` | the input 1 dB compression point in both modes, and two tones at -20 and -15 dBm read at the core's drains and at the outputs, at tt |
+| `make match-margin` | the worst S11 in both modes with 0 to 0.8 pF added on each gate node, every corner |
+| `make gate-settling` | the time that `gp`, `gn` and `vg` take to settle within 1 mV after a switch to linearity mode with 1 nF coupling, at tt and ss_hot |
 | `make pin-sweep` | two tones from -40 to -10 dBm a tone at tt, linearity mode |
 | `make bias-sweep` | the two-tone IIP3 with vg forced from 100 mV below to 50 mV above the servo's point, at tt and ss_hot |
 | `make model-bias` | the model's IIP3 at the same forced points |
@@ -152,8 +156,9 @@ devices by name, so their open-loop part runs on the schematic.
 | `iref` | in | 100 uA sunk by the IP, sourced from vdd |
 | `vdd`, `vss` | supply | 1.71 to 1.89 V, -40 to 85 C |
 
-The gate feed charges the coupling capacitors through about 21 kOhm, so with 100 pF the gain
-settles within about 10 us of power-up.
+The gate feed charges the coupling capacitors through about 36 kOhm in common mode, so with 1 nF
+the RF gates settle within 1 mV in 137 us at tt and 161 us at ss_hot after a switch to linearity
+mode (`make gate-settling`), and in about a tenth of that with 100 pF.
 
 ## Layout of the repository
 
