@@ -45,11 +45,14 @@ def device_totals(values):
     ngspice names a device's total onoise.m.PATH.MODEL or onoise_r.PATH and its parts
     by appending .PART or _PART, so a total is a name that prefixes other names.
     """
-    names = [name for name in values if name.startswith(PREFIXES)]
+    # Mark every name that another name extends, one pass over each name's own prefixes
+    # The resistance extraction gives tens of thousands of names, too many to compare in pairs.
+    names = {name for name in values if name.startswith(PREFIXES)}
     totals = {}
     for name in names:
-        if any(other != name and other.startswith((name + ".", name + "_")) for other in names):
-            totals[name] = values[name]
+        for end, character in enumerate(name):
+            if character in "._" and name[:end] in names:
+                totals[name[:end]] = values[name[:end]]
     if not totals:
         raise MeasureError("no device noise totals in the summary")
     return totals
