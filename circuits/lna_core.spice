@@ -3,9 +3,39 @@
 .subckt lna_core gp gn sp sn dp dn vcas vcasr t3p t1p t1n t3n sa sb vdd vss
 
 * Input pair
-* 24 fingers of 5 um put the gm3 null near 1.8 mA and 3.0 mA of gain-mode current near 25 mS
-xm1a m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-xm1b m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* 120 um a side puts the gm3 null near 1.8 mA and 3.0 mA of gain-mode current near 25 mS.
+* Each side is twelve units of four 2.5 um fingers, drawn like the replica units
+* in strips of their own with a dummy gate at each end, so sa, sb and sd are the
+* drawn diffusion edges of every unit. The outer stripes beyond the dummy gates
+* sit on the source and are counted in as and ps.
+* Gate resistance about 3.1 Ohm a side: each finger is contacted at both ends,
+* 803 Ohm of poly over 12 plus 161 Ohm of contacts over 2, and 48 fingers in
+* parallel. The gate straps and bus add about 0.4 Ohm. 5 um fingers would leave
+* 5.6 Ohm from the poly alone.
+xm1a1 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a2 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a3 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a4 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a5 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a6 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a7 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a8 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a9 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a10 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a11 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1a12 m1a_d gp sp vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b1 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b2 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b3 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b4 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b5 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b6 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b7 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b8 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b9 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b10 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b11 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xm1b12 m1b_d gn sn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
 
 * Cascodes
 xm2a dp vcas m1a_d vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
@@ -26,17 +56,17 @@ xrlb1 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=5.05
 xrlb2 vdd dn vss sky130_fd_pr__res_high_po_5p73 l=5.05
 
 * Replica quad, 1:3:3:1
-* Each unit is two fingers of the input finger, and every unit is its own instance
-* so that each carries its own mismatch draw. The +3d unit and the three -d units
+* Each unit is one unit of the input pair, and every unit is its own instance so
+* that each carries its own mismatch draw. The +3d unit and the three -d units
 * drain into sa, the three +d units and the -3d unit into sb.
-xq3p q3p_d t3p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1n1 q1n1_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1n2 q1n2_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1n3 q1n3_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1p1 q1p1_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1p2 q1p2_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq1p3 q1p3_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq3n q3n_d t3n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xq3p q3p_d t3p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1n1 q1n1_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1n2 q1n2_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1n3 q1n3_d t1n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1p1 q1p1_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1p2 q1p2_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq1p3 q1p3_d t1p vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
+xq3n q3n_d t3n vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 sa=0.79 sb=0.79 sd=0.33 ad=1.65 as=4.025 pd=11.32 ps=28.22
 
 * Replica cascodes
 * Each is sized for its own unit's current at the null (about 0.95 mA, 0.4 mA,

@@ -1,37 +1,59 @@
 # LNA core layout
 
 # Device sizes
-set finger_width 5
 set gate_length 0.15
-set input_fingers 24
-set cascode_fingers 16
-set unit_fingers 2
-set dummy_fingers 2
-set replica_cascode_fingers {q3p 8 q1n 1 q1p 4 q3n 1}
+set unit_finger 2.5
+set unit_active 4
+set cascode_finger 5
+set cascode_half 8
 set clamp_fingers 60
 set mim_side 28
 set load_length 5.05
 set replica_load_length 9.2
-set replica_load_count 8
 
-# Replica units along the row, with tap and sum
-# The +3d and -3d units sit at the centre, and each +d unit mirrors a -d unit.
-set quad_order {
-    q1n1 t1n sa
-    q1p1 t1p sb
-    q1p2 t1p sb
-    q3p  t3p sa
-    q3n  t3n sb
-    q1n2 t1n sa
-    q1n3 t1n sa
-    q1p3 t1p sb
+# Unit row, left to right
+# a and b are units of the input pair's two sides and d the row-end dummies.
+# Every side and every replica weight is mirrored about the centre, except the
+# single +3d and -3d units, which sit either side of it, and the -d and +d
+# units, whose three positions sum to the opposite half pitch.
+set row {
+    d a b a b a b b q1n1 a b q1p3 a q1p2 b a q3p
+    q3n a b q1n2 a q1n3 b a q1p1 b b a b a b a d
 }
 
-# Spacings and generator outlines
-set cell_gap 0.6
-set bus_gap 0.6
-set load_width 7.28
-set replica_load_width 2.96
+# Replica taps, sums and cascode fingers
+set replicas {
+    q3p  t3p sa 8
+    q1n1 t1n sa 1
+    q1n2 t1n sa 1
+    q1n3 t1n sa 1
+    q1p1 t1p sb 4
+    q1p2 t1p sb 4
+    q1p3 t1p sb 4
+    q3n  t3n sb 1
+}
+
+# Load row, left to right
+# la and lb are the drain loads of sides a and b, ra and rb the replica loads.
+set load_row {la lb ra rb rb ra ra rb rb ra ra rb rb ra ra rb rb ra lb la}
+
+# Sheet and contact resistances from the kit's extraction rules
+set poly_sheet 48.2
+set poly_contact 152
+set li_contact 9.3
+set thick_sheet 0.047
+set thin_sheet 0.125
+
+set rules $sky130::ruleset
+set contact [dict get $rules contact_size]
+set half_contact [expr {$contact / 2.0}]
+set contact_inset [expr {[dict get $rules diff_surround] + $half_contact}]
+set pad_offset [dict get $rules gate_to_polycont]
+set poly_end [dict get $rules gate_extension]
+set poly_margin [dict get $rules poly_surround]
+set li_margin [dict get $rules metal_surround]
+set pad_half [expr {$half_contact + $poly_margin}]
+set metal_spacing 0.3
 
 # Drawing helpers
 proc on_grid {value} {
@@ -39,24 +61,31 @@ proc on_grid {value} {
 }
 
 proc draw {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+    box values [on_grid [expr {min($x1, $x2)}]]um [on_grid [expr {min($y1, $y2)}]]um \
+        [on_grid [expr {max($x1, $x2)}]]um [on_grid [expr {max($y1, $y2)}]]um
     paint $layer
 }
 
 # A via area inside a crossing, kept 0.06 um inside both metals
 proc via_area {layer x1 y1 x2 y2} {
-    draw $layer [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    draw $layer [expr {min($x1, $x2) + 0.06}] [expr {min($y1, $y2) + 0.06}] \
+        [expr {max($x1, $x2) - 0.06}] [expr {max($y1, $y2) - 0.06}]
+}
+
+# Metals from one level to another over a rectangle, with the vias between
+proc stack {x1 y1 x2 y2 from to} {
+    set metals {m1 m2 m3 m4}
+    set vias {via1 via2 via3}
+    for {set level $from} {$level <= $to} {incr level} {
+        draw [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        if {$level < $to} {
+            via_area [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+        }
+    }
 }
 
 proc via_stack {x y from to} {
-    set layers {m1 m2 m3 m4}
-    set vias {via1 via2 via3}
-    for {set level $from} {$level <= $to} {incr level} {
-        draw [lindex $layers [expr {$level - 1}]] [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}]
-        if {$level < $to} {
-            draw [lindex $vias [expr {$level - 1}]] [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
+    stack [expr {$x - 0.23}] [expr {$y - 0.23}] [expr {$x + 0.23}] [expr {$y + 0.23}] $from $to
 }
 
 proc put {cell name x y} {
@@ -64,315 +93,650 @@ proc put {cell name x y} {
     identify $name
 }
 
-proc finger_layout {nf} {
-    global gate_length
-    if {$nf > 1} {
-        set half [expr {max($gate_length, 0.185) / 2.0}]
-    } else {
-        set half [expr {$gate_length / 2.0}]
+# Bounding box of one layer's paint inside an area, or nothing
+# Microns are set only here, because the device generators read the box in
+# internal units.
+proc extent {layer x1 y1 x2 y2} {
+    units microns
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select clear
+    select area $layer
+    set found {}
+    if {[llength [lindex [what -list] 0]] > 0} {
+        set found [select bbox]
     }
-    set pitch [expr {2 * [on_grid [expr {$half + 0.145}]]}]
-    return [list $pitch [expr {$nf * $pitch / 2.0 + 0.145}]]
+    select clear
+    units internal
+    return $found
 }
 
-proc cell_width {nf} {
-    lassign [finger_layout $nf] pitch diffusion
-    return [expr {2 * ($diffusion + 0.635)}]
+# Geometry of a generated cell, read from a copy placed at the origin
+# Gates and stripes are counted from the drawn gate and diffusion, so the
+# straps follow any change of width, length or finger count.
+proc measure {cell {nf 0} {length 0}} {
+    global half_contact contact_inset pad_offset
+    put $cell probe 0 0
+    select cell probe
+    expand
+    units microns
+    set outline [box values]
+    units internal
+    set geometry [dict create]
+    foreach layer {li m1 m3 nfet nfetlvt ndiff xhrpoly} {
+        dict set geometry $layer [extent $layer {*}$outline]
+    }
+
+    # Guard ring width, from the tap contact of its left side at mid-height
+    if {[dict get $geometry li] ne {}} {
+        set ring_left [lindex [dict get $geometry li] 0]
+        set side [extent psc $ring_left -0.01 [expr {$ring_left + 0.3}] 0.01]
+        dict set geometry ring [expr {[lindex $side 2] - [lindex $side 0]}]
+    }
+    set gate [dict get $geometry nfet]
+    if {$gate eq {}} {
+        set gate [dict get $geometry nfetlvt]
+    }
+    if {$gate ne {}} {
+        lassign $gate left bottom right top
+        set diffusion [dict get $geometry ndiff]
+        set gates {}
+        set pitch 0
+        if {$nf > 1} {
+            set pitch [expr {($right - $left - $length) / ($nf - 1)}]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend gates [expr {$left + $length / 2.0 + $k * $pitch}]
+        }
+        set first [expr {[lindex $diffusion 0] + $contact_inset}]
+        set last [expr {[lindex $diffusion 2] - $contact_inset}]
+        set stripes {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend stripes [expr {$first + $k * ($last - $first) / $nf}]
+        }
+        set pads {}
+        foreach side {1 -1} {
+            set row_y [expr {$side * ($top + $pad_offset)}]
+            foreach x $gates {
+                set found [extent pc [expr {$x - 0.05}] [expr {$row_y - 0.05}] \
+                    [expr {$x + 0.05}] [expr {$row_y + 0.05}]]
+                dict set pads $side $x [expr {$found ne {}}]
+            }
+        }
+        dict set geometry nf $nf
+        dict set geometry length $length
+        dict set geometry half_width $top
+        dict set geometry pitch $pitch
+        dict set geometry gates $gates
+        dict set geometry stripes $stripes
+        dict set geometry pads $pads
+    }
+
+    # Terminal metal of a resistor, in its upper and lower halves
+    if {[dict get $geometry xhrpoly] ne {}} {
+        lassign $outline left bottom right top
+        dict set geometry upper [extent m1 $left 0 $right $top]
+        dict set geometry lower [extent m1 $left $bottom $right 0]
+    }
+    select cell probe
+    delete
+    return $geometry
 }
 
-# One transistor with its straps
+# Nearest strap centre to a target that keeps clear of other straps
+proc clear_x {target width blocked} {
+    global metal_spacing
+    for {set step 0} {$step < 400} {incr step} {
+        foreach x [list [expr {$target + $step * 0.05}] [expr {$target - $step * 0.05}]] {
+            set free 1
+            foreach {low high} $blocked {
+                if {$x + $width / 2.0 + $metal_spacing > $low && $x - $width / 2.0 - $metal_spacing < $high} {
+                    set free 0
+                    break
+                }
+            }
+            if {$free} {
+                return [on_grid $x]
+            }
+        }
+    }
+    error "no clear strap position near $target"
+}
+
+# Buses
+# Each bus runs as far as its straps reach, with its port at the row's centre.
+proc bus {net layer width current low} {
+    global bus
+    set bus($net) [list $layer $low [expr {$low + $width}] $current]
+}
+
+# A metal3 strap from a point on a device down or up to the bus of a net
+proc strap {x width from net {tap 1}} {
+    global bus reach taps
+    lassign $bus($net) layer low high
+    set left [expr {$x - $width / 2.0}]
+    set right [expr {$x + $width / 2.0}]
+    draw m3 $left $from $right [expr {$from < $low ? $high : $low}]
+    if {$layer eq "m4"} {
+        via_area via3 $left $low $right $high
+    } else {
+        via_area via2 $left $low $right $high
+    }
+    lappend reach($net) $left $right
+    if {$tap} {
+        lappend taps($net) $x
+    }
+}
+
+# A metal3 strap landing on a metal2 bar
+proc bar_strap {x width bar net {tap 1}} {
+    lassign $bar low high
+    via_area via2 [expr {$x - $width / 2.0}] $low [expr {$x + $width / 2.0}] $high
+    set from [expr {[lindex $::bus($net) 1] > $high ? $low : $high}]
+    strap $x $width $from $net $tap
+}
+
+# One unit of the row: two dummy gates and the active fingers in one strip
+# Every active finger is contacted at both ends through poly heads across
+# the fingers. The generator staggers its own gate contacts, so each missing
+# contact is added, and the outer ones move inward to keep poly spacing to
+# the dummy gates' contacts.
+proc unit {name x y gate source drain {tap 1}} {
+    global unit_cell unit_geometry half_contact pad_offset poly_end poly_margin li_margin pad_half
+    put $unit_cell $name $x $y
+    dict with unit_geometry {}
+    set last_active [expr {$nf - 2}]
+    set g [lmap value $gates {expr {$x + $value}}]
+    set s [lmap value $stripes {expr {$x + $value}}]
+
+    # Gate heads
+    set vias {}
+    foreach side {1 -1} {
+        set row_y [expr {$y + $side * ($half_width + $pad_offset)}]
+        set first_x [lindex $g 1]
+        set last_x [lindex $g $last_active]
+        set left [expr {$first_x - ([dict get $pads $side [lindex $gates 1]] ? $pad_half : $length / 2.0)}]
+        set right [expr {$last_x + ([dict get $pads $side [lindex $gates $last_active]] ? $pad_half : $length / 2.0)}]
+        draw poly $left [expr {$row_y - $side * $pad_half}] $right [expr {$row_y + $side * $pad_half}]
+        set contacts {}
+        for {set k 1} {$k <= $last_active} {incr k} {
+            set gx [lindex $g $k]
+            if {[dict get $pads $side [lindex $gates $k]]} {
+                lappend contacts $gx
+                continue
+            }
+            set inner [expr {0.05 + $half_contact}]
+            set cx [expr {min(max($gx, $left + $inner), $right - $inner)}]
+            draw pc [expr {$cx - $half_contact}] [expr {$row_y - $half_contact}] [expr {$cx + $half_contact}] [expr {$row_y + $half_contact}]
+            draw mcon [expr {$cx - $half_contact}] [expr {$row_y - $half_contact}] [expr {$cx + $half_contact}] [expr {$row_y + $half_contact}]
+            lappend contacts $cx
+        }
+        set low [tcl::mathfunc::min {*}$contacts]
+        set high [tcl::mathfunc::max {*}$contacts]
+        draw li [expr {$low - $half_contact - $li_margin}] [expr {$row_y - $half_contact}] \
+            [expr {$high + $half_contact + $li_margin}] [expr {$row_y + $half_contact}]
+        draw m1 [expr {$low - $half_contact - 0.06}] [expr {$row_y - $half_contact - 0.03}] \
+            [expr {$high + $half_contact + 0.06}] [expr {$row_y + $half_contact + 0.03}]
+        set via_y [expr {$row_y + $side * ($half_contact + 0.03)}]
+        via_stack $x $via_y 1 3
+        lappend vias $via_y
+    }
+    draw m3 [expr {$x - 0.23}] [expr {[lindex $vias 1] - 0.23}] [expr {$x + 0.23}] [expr {[lindex $vias 0] + 0.23}]
+
+    # Dummy gates to their outer stripes
+    foreach k [list 0 [expr {$nf - 1}]] outer [list 0 $nf] {
+        set gx [lindex $g $k]
+        set sx [lindex $s $outer]
+        foreach side {-1 1} {
+            if {![dict get $pads $side [lindex $gates $k]]} continue
+            set row_y [expr {$y + $side * ($half_width + $pad_offset)}]
+            set toward [expr {$gx > $sx ? 1 : -1}]
+            draw m1 [expr {$sx - $toward * 0.115}] [expr {$row_y - $half_contact - 0.03}] \
+                [expr {$gx + $toward * 0.145}] [expr {$row_y + $half_contact + 0.03}]
+            draw m1 [expr {$sx - 0.115}] $row_y [expr {$sx + 0.115}] [expr {$y + $side * $half_width}]
+            break
+        }
+    }
+
+    # Source and drain bars
+    # The source strap rises on the first source stripe and the drain strap on
+    # the last, so the drain bar reaches over to it.
+    set lower [list [expr {$y - $half_width + 0.1}] [expr {$y - 0.15}]]
+    set upper [list [expr {$y + 0.15}] [expr {$y + $half_width - 0.1}]]
+    set source_x [lindex $s 1]
+    set drain_x [lindex $s end-1]
+    if {$source eq $drain} {
+        set groups [list $lower $s $source_x $upper $s $source_x]
+        draw m2 [expr {$source_x - 0.3}] [lindex $lower 0] [expr {$source_x + 0.3}] [lindex $upper 1]
+    } else {
+        set source_stripes [list [lindex $s 0] [lindex $s end]]
+        set drain_stripes {}
+        for {set k 1} {$k < $nf} {incr k} {
+            if {$k % 2} {
+                lappend source_stripes [lindex $s $k]
+            } else {
+                lappend drain_stripes [lindex $s $k]
+            }
+        }
+        set groups [list $lower $source_stripes $source_x $upper $drain_stripes $drain_x]
+    }
+    foreach {bar group strap_x} $groups {
+        lassign $bar low high
+        set from [tcl::mathfunc::min {*}$group $strap_x]
+        set to [tcl::mathfunc::max {*}$group $strap_x]
+        draw m2 [expr {$from - 0.3}] $low [expr {$to + 0.3}] $high
+        foreach stripe $group {
+            draw via1 [expr {$stripe - 0.13}] [expr {$low + 0.06}] [expr {$stripe + 0.13}] [expr {$high - 0.06}]
+        }
+    }
+
+    # Straps
+    strap $x 0.46 [lindex $vias 1] $gate 0
+    bar_strap $source_x 0.6 $lower $source $tap
+    if {$source ne $drain} {
+        return [list $drain_x $upper]
+    }
+    return {}
+}
+
+# One transistor with its gate bars and source and drain bars
 # Even stripes (the outer ones) go to the source bar, odd stripes to the drain
 # bar. Returns the gate contact and the source and drain bars.
-proc fet {name device nf x y gate_side source_side {dummy 0}} {
-    global finger_width gate_length
-    set w $finger_width
-    set cell [magic::gencell_makecell sky130::$device w $w l $gate_length nf $nf viagb 100]
+proc fet {name cell x y gate_side source_side} {
+    global fet_geometry pad_offset
     put $cell $name $x $y
-    lassign [finger_layout $nf] pitch diffusion
+    dict with fet_geometry($cell) {}
+    set g [lmap value $gates {expr {$x + $value}}]
+    set s [lmap value $stripes {expr {$x + $value}}]
+    set diffusion [expr {[lindex $s 0] - 0.145}]
 
     # Gate bars and join
-    set last_pad [expr {$x + ($nf / 2.0 - 0.5) * $pitch}]
-    set join_left [expr {$x - $diffusion - 0.51}]
-    set join_right [expr {$x - $diffusion - 0.22}]
-    draw m1 $join_left [expr {$y + $w / 2.0 + 0.16}] [expr {$last_pad + 0.145}] [expr {$y + $w / 2.0 + 0.39}]
-    draw m1 $join_left [expr {$y - $w / 2.0 - 0.39}] [expr {$last_pad + 0.145}] [expr {$y - $w / 2.0 - 0.16}]
-    draw m1 $join_left [expr {$y - $w / 2.0 - 0.39}] $join_right [expr {$y + $w / 2.0 + 0.39}]
-    set gate_x [expr {$x - $diffusion - 0.365}]
-    if {$gate_side eq "top"} {
-        set gate_y [expr {$y + $w / 2.0 + 0.275}]
-    } else {
-        set gate_y [expr {$y - $w / 2.0 - 0.275}]
+    set last_pad [expr {[lindex $g end] + 0.145}]
+    set join_left [expr {$diffusion - 0.51}]
+    set join_right [expr {$diffusion - 0.22}]
+    foreach side {1 -1} {
+        set row_y [expr {$y + $side * ($half_width + $pad_offset)}]
+        draw m1 $join_left [expr {$row_y - 0.115}] $last_pad [expr {$row_y + 0.115}]
     }
+    set top_row [expr {$y + $half_width + $pad_offset}]
+    draw m1 $join_left [expr {-$top_row + 2 * $y}] $join_right $top_row
+    set gate_x [expr {$diffusion - 0.365}]
+    set gate_y [expr {$gate_side eq "top" ? $top_row : 2 * $y - $top_row}]
     via_stack $gate_x $gate_y 1 3
 
     # Source and drain bars
-    set bar [expr {min(1.4, ($w - 0.8) / 2.0)}]
-    set lower [list [expr {$y - $w / 2.0 + 0.2}] [expr {$y - $w / 2.0 + 0.2 + $bar}]]
-    set upper [list [expr {$y + $w / 2.0 - 0.2 - $bar}] [expr {$y + $w / 2.0 - 0.2}]]
-    if {$source_side eq "bottom"} {
-        set bars [list $lower $upper]
-    } else {
-        set bars [list $upper $lower]
-    }
-    set left_stripe [expr {$x - $nf * $pitch / 2.0}]
-    set right_stripe [expr {$x + $nf * $pitch / 2.0}]
+    set bar [expr {min(1.4, ($half_width * 2 - 0.8) / 2.0)}]
+    set lower [list [expr {$y - $half_width + 0.2}] [expr {$y - $half_width + 0.2 + $bar}]]
+    set upper [list [expr {$y + $half_width - 0.2 - $bar}] [expr {$y + $half_width - 0.2}]]
+    set left [expr {[lindex $s 0] - 0.19}]
+    set right [expr {[lindex $s end] + 0.19}]
+    lappend lower $left $right
+    lappend upper $left $right
+    set bars [expr {$source_side eq "bottom" ? [list $lower $upper] : [list $upper $lower]}]
     foreach parity {0 1} span $bars {
         lassign $span low high
-        if {$dummy && $parity == 1} continue
-        draw m2 [expr {$left_stripe - 0.19}] $low [expr {$right_stripe + 0.19}] $high
-        for {set k 0} {$k <= $nf} {incr k} {
-            if {!$dummy && $k % 2 != $parity} continue
-            set stripe [expr {$left_stripe + $k * $pitch}]
+        draw m2 $left $low $right $high
+        for {set k $parity} {$k <= $nf} {incr k 2} {
+            set stripe [lindex $s $k]
             draw via1 [expr {$stripe - 0.13}] [expr {$low + 0.06}] [expr {$stripe + 0.13}] [expr {$high - 0.06}]
         }
     }
     return [list $gate_x $gate_y [lindex $bars 0] [lindex $bars 1]]
 }
 
-# A metal3 strap between two metal2 bars
-proc link {x width bar other} {
-    lassign $bar bar_low bar_high
-    lassign $other other_low other_high
-    set left [expr {$x - $width / 2.0}]
-    set right [expr {$x + $width / 2.0}]
-    draw m3 $left [expr {min($bar_low, $other_low)}] $right [expr {max($bar_high, $other_high)}]
-    via_area via2 $left $bar_low $right $bar_high
-    via_area via2 $left $other_low $right $other_high
-}
-
-# A metal3 strap from a bar to the bus of a net
-# Each bus later runs only as far as its straps reach.
-proc strap {x width bar net} {
-    global bus reach
-    link $x $width $bar $bus($net)
-    lappend reach($net) [expr {$x - $width / 2.0}] [expr {$x + $width / 2.0}]
-}
-
-proc gate_strap {gate net} {
-    lassign $gate x y
-    strap $x 0.46 [list [expr {$y - 0.23}] [expr {$y + 0.23}]] $net
+# A metal2 bar stretched to take a strap at x
+proc widen {bar x width} {
+    lassign $bar low high left right
+    draw m2 [expr {min($left, $x - $width / 2.0 - 0.1)}] $low [expr {max($right, $x + $width / 2.0 + 0.1)}] $high
 }
 
 load lna_core
 
-# Columns
-set height [expr {$finger_width + 1.99}]
-set pair_width [expr {max([cell_width [expr {$input_fingers / 2}]], [cell_width [expr {$cascode_fingers / 2}]]) + $cell_gap}]
-set quad_width [cell_width $unit_fingers]
-foreach {unit nf} $replica_cascode_fingers {
-    set quad_width [expr {max($quad_width, [cell_width $nf])}]
+# Generated cells and their geometry
+set unit_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $unit_finger l $gate_length \
+    nf [expr {$unit_active + 2}] viagl 100 viagr 100]
+set unit_geometry [measure $unit_cell [expr {$unit_active + 2}] $gate_length]
+foreach {kind fingers} [list m2 $cascode_half q3p 8 q1n 1 q1p 4 q3n 1] {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w $cascode_finger l $gate_length nf $fingers]
+    set cascode_cell($fingers) $cell
+    set fet_geometry($cell) [measure $cell $fingers $gate_length]
 }
-set quad_width [expr {$quad_width + $cell_gap}]
-set dummy_width [expr {[cell_width $dummy_fingers] + $cell_gap}]
-set columns [list dummy $dummy_width a $pair_width b $pair_width]
-foreach {unit tap sum} $quad_order {
-    lappend columns $unit $quad_width
-    set unit_tap($unit) $tap
-    set unit_sum($unit) $sum
+set clamp_cell [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w $cascode_finger l $gate_length nf $clamp_fingers]
+set fet_geometry($clamp_cell) [measure $clamp_cell $clamp_fingers $gate_length]
+set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l $load_length]
+set replica_load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $replica_load_length]
+set load_geometry [measure $load_cell]
+set replica_load_geometry [measure $replica_load_cell]
+set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
+set mim_geometry [measure $mim_cell]
+
+# Diffusion edges seen by each active finger
+dict with unit_geometry {
+    set edge_sa [expr {[lindex $gates 1] - $length / 2.0 - [lindex $ndiff 0]}]
+    set edge_sb [expr {[lindex $ndiff 2] - [lindex $gates end-1] - $length / 2.0}]
+    set edge_sd [expr {$pitch - $length}]
 }
-lappend columns b $pair_width a $pair_width dummy $dummy_width
-set total 0
-foreach {kind width} $columns {
-    set total [expr {$total + $width}]
+puts [format "stress sa %.3f sb %.3f sd %.3f" $edge_sa $edge_sb $edge_sd]
+
+# Row pitch from the unit's guard ring, shared between neighbours
+lassign [dict get $unit_geometry li] ring_left ring_bottom ring_right ring_top
+set pitch [expr {$ring_right - $ring_left - [dict get $unit_geometry ring]}]
+set count [llength $row]
+set row_x {}
+for {set k 0} {$k < $count} {incr k} {
+    lappend row_x [expr {($k - ($count - 1) / 2.0) * $pitch}]
 }
-set left_edge [expr {-$total / 2.0}]
-set column_x {}
-set x $left_edge
-foreach {kind width} $columns {
-    lappend column_x $kind [expr {$x + $width / 2.0}]
-    set x [expr {$x + $width}]
+foreach {name tap sum fingers} $replicas {
+    set replica_tap($name) $tap
+    set replica_sum($name) $sum
+    set replica_fingers($name) $fingers
 }
 
-# Rows and channels
-set row1 0
-set row2 [expr {$height + 0.8}]
-set rail1 [list [expr {$row1 - $finger_width / 2.0 - 1.2}] [expr {$row1 - $finger_width / 2.0 - 0.67}]]
-set rail2 [list [expr {$row2 - $finger_width / 2.0 - 1.0}] [expr {$row2 - $finger_width / 2.0 - 0.67}]]
-
-set lower_buses {vss 0.9 t3p 0.6 t1p 0.6 t1n 0.6 t3n 0.6 gp 1.0 gn 1.0 sp 1.0 sn 1.0}
-set upper_buses {vcas 0.6 vcasr 0.6 dp 1.0 dn 1.0 sa 0.8 sb 0.8}
-set y [expr {$row1 - $finger_width / 2.0 - 0.7}]
-foreach {net width} $lower_buses {
-    if {$net eq "vss"} {
-        set bus($net) [list [expr {$y - $width}] $y]
-    } else {
-        set bus($net) [list [expr {$y - $bus_gap - $width}] [expr {$y - $bus_gap}]]
-    }
-    set y [lindex $bus($net) 0]
+# Channel below the row
+# Metal4 buses, with the tap lines on metal2 under the vss bus. Widths are
+# set for about 1 mA per um, also on the thick metals.
+set y [expr {$ring_bottom - 0.5}]
+# 2.4 mA of replica sources at the null, and room for the four tap lines below
+bus vss m4 4.0 2.4 [expr {$y - 4.0}]
+set y [expr {$y - 4.0 - 0.6}]
+# 3.0 mA of gain-mode source current
+bus sp m4 3.0 3.0 [expr {$y - 3.0}]
+set y [expr {$y - 3.6}]
+bus sn m4 3.0 3.0 [expr {$y - 3.0}]
+set y [expr {$y - 3.6}]
+# No DC, and 2 um keeps the gate wiring near 0.1 Ohm without loading the input
+bus gp m4 2.0 0 [expr {$y - 2.0}]
+set y [expr {$y - 2.6}]
+bus gn m4 2.0 0 [expr {$y - 2.0}]
+set channel_bottom [expr {$y - 2.0}]
+# Gates only
+set tap_y [expr {[lindex $bus(vss) 1] + 0.1}]
+foreach net {t3p t1p t1n t3n} {
+    bus $net m2 0.4 0 $tap_y
+    set tap_y [expr {$tap_y + 0.9}]
 }
-set lower_bottom $y
-set y [expr {$row2 + $height / 2.0}]
-foreach {net width} $upper_buses {
-    set bus($net) [list [expr {$y + $bus_gap}] [expr {$y + $bus_gap + $width}]]
-    set y [lindex $bus($net) 1]
-}
+set tie_y [expr {$ring_bottom - 0.5 - 0.23 - 0.1}]
 
-# The resistors stand with their guard rings aligned at the top.
-set row3_half [expr {max($replica_load_length, $load_length) / 2.0 + 2.855}]
-set row3 [expr {$y + $bus_gap + $row3_half}]
-set top_pad [expr {$row3 + $replica_load_length / 2.0}]
-set load_y [expr {$row3 + ($replica_load_length - $load_length) / 2.0}]
-set bus(vdd) [list [expr {$top_pad + 0.2}] [expr {$top_pad + 1.9}]]
-set rail3 [list [expr {$top_pad + 2.53}] [expr {$top_pad + 2.85}]]
-set row4 [expr {$row3 + $row3_half + 0.8 + $height / 2.0}]
-set rail4 [list [expr {$row4 - $finger_width / 2.0 - 1.0}] [expr {$row4 - $finger_width / 2.0 - 0.67}]]
+# Channel above the row
+set y [expr {$ring_top + 0.6}]
+# 3.0 mA of drain current to the cascodes
+bus m1a_d m4 3.0 3.0 $y
+bus m1b_d m4 3.0 3.0 [expr {$y + 3.6}]
+set y [expr {$y + 7.2}]
+# Gates only
+bus vcas m2 0.5 0 $y
+bus vcasr m2 0.5 0 [expr {$y + 1.0}]
+set cascode_half_height [expr {[lindex [dict get $fet_geometry($cascode_cell($cascode_half)) li] 3]}]
+set cascode_y [expr {$y + 1.5 + 0.6 + $cascode_half_height}]
+set y [expr {$cascode_y + $cascode_half_height + 0.6}]
+# 3.0 mA of load current
+bus dp m4 3.0 3.0 $y
+bus dn m4 3.0 3.0 [expr {$y + 3.6}]
+set y [expr {$y + 7.2}]
+# 1.2 mA, each replica sum at the null
+bus sb m4 3.0 1.2 $y
+bus sa m4 3.0 1.2 [expr {$y + 3.6}]
+set y [expr {$y + 7.2}]
+set load_ring [lindex [dict get $replica_load_geometry li] 3]
+set load_y [expr {$y + $load_ring}]
+# 8.4 mA of load and replica current, fed at the centre, 4.2 mA each way
+bus vdd m4 5.0 8.4 [expr {$load_y + [lindex [dict get $replica_load_geometry upper] 1]}]
 
 # Input pair and replica row
-set half_input [expr {$input_fingers / 2}]
-set half_cascode [expr {$cascode_fingers / 2}]
-set seen {}
-foreach {kind x} $column_x {
-    set name $kind
-    if {$kind in {a b dummy}} {
-        set name ${kind}[expr {[lsearch -all $seen $kind] eq "" ? 1 : 2}]
-        lappend seen $kind
-    }
+set unit_x {}
+set drains {}
+set counter(a) 0
+set counter(b) 0
+foreach kind $row x $row_x {
     switch -glob $kind {
-        dummy {
-            set device [fet $name sky130_fd_pr__nfet_01v8 $dummy_fingers $x $row1 bottom bottom 1]
-            gate_strap $device vss
-            strap $x 0.6 [lindex $device 2] vss
+        d {
+            unit x$kind[llength $unit_x] $x 0 vss vss vss 0
         }
         a - b {
-            if {$kind eq "a"} {
-                lassign {gp sp dp} gate source drain
-            } else {
-                lassign {gn sn dn} gate source drain
-            }
-            set input [fet m1$name sky130_fd_pr__nfet_01v8 $half_input $x $row1 bottom bottom]
-            set cascode [fet m2$name sky130_fd_pr__nfet_01v8 $half_cascode $x $row2 top bottom]
-            gate_strap $input $gate
-            strap $x 1.0 [lindex $input 2] $source
-            link $x 1.0 [lindex $input 3] [lindex $cascode 2]
-            gate_strap $cascode vcas
-            strap $x 1.0 [lindex $cascode 3] $drain
+            incr counter($kind)
+            lassign [expr {$kind eq "a" ? {gp sp m1a_d} : {gn sn m1b_d}}] gate source drain
+            set drain_end [unit xm1$kind$counter($kind) $x 0 $gate $source $drain]
+            lassign $drain_end strap_x bar
+            bar_strap $strap_x 0.6 $bar $drain
+            lappend drains $strap_x
+            lappend centroid(side_$kind) $x
         }
         q* {
-            set nf [dict get $replica_cascode_fingers [string range $kind 0 2]]
-            set unit [fet x$kind sky130_fd_pr__nfet_01v8 $unit_fingers $x $row1 bottom bottom]
-            set cascode [fet xc[string range $kind 1 end] sky130_fd_pr__nfet_01v8 $nf $x $row2 top bottom]
-            set strap_x [expr {$x + 0.1}]
-            gate_strap $unit $unit_tap($kind)
-            strap $strap_x 0.6 [lindex $unit 2] vss
-            link $strap_x 0.6 [lindex $unit 3] [lindex $cascode 2]
-            gate_strap $cascode vcasr
-            strap $strap_x 0.6 [lindex $cascode 3] $unit_sum($kind)
-            set unit_x($kind) $strap_x
+            set drain_end [unit x$kind $x 0 $replica_tap($kind) vss q_$kind]
+            set replica_drain($kind) $drain_end
+            lappend drains [lindex $drain_end 0]
+            lappend centroid([string range $kind 0 2]) $x
+            lappend centroid(sum_[string index $replica_sum($kind) 1]) $x
         }
     }
+    lappend unit_x $x
 }
 
-# Cascode nodes across the centroid
-# The two halves of each input device and its cascode form parallel stacks, so
-# their middle nodes are joined on metal4 over the row.
-foreach kind {a b} low {1.2 5.5} {
-    set xs {}
-    foreach {column x} $column_x {
-        if {$column eq $kind} {lappend xs $x}
-    }
-    draw m4 [expr {[lindex $xs 0] - 0.5}] $low [expr {[lindex $xs 1] + 0.5}] [expr {$low + 1.0}]
-    foreach x $xs {
-        via_area via3 [expr {$x - 0.5}] $low [expr {$x + 0.5}] [expr {$low + 1.0}]
+# Substrate ties on every shared ring side
+set ring [dict get $unit_geometry ring]
+set edges [list [expr {[lindex $unit_x 0] + $ring_left + $ring / 2.0}]]
+foreach x $unit_x {
+    lappend edges [expr {$x + $ring_right - $ring / 2.0}]
+}
+foreach edge $edges {
+    draw m1 [expr {$edge - 0.17}] [expr {$ring_bottom + 0.2}] [expr {$edge + 0.17}] $tie_y
+    stack [expr {$edge - 0.25}] [expr {$tie_y - 0.25}] [expr {$edge + 0.25}] [expr {$tie_y + 0.25}] 1 4
+}
+
+# Cascodes
+# Each replica cascode stands over its unit, whose drain strap rises into the
+# cascode's source bar. The core cascodes stand in pairs beyond the replicas.
+set blocked_above {}
+foreach x $drains {
+    lappend blocked_above [expr {$x - 0.3}] [expr {$x + 0.3}]
+}
+set replica_span 0
+set sum_straps {}
+foreach {name tap sum fingers} $replicas {
+    set x [lindex $row_x [lsearch $row $name]]
+    set cell $cascode_cell($fingers)
+    set cascode [fet xc[string range $name 1 end] $cell $x $cascode_y bottom bottom]
+    lassign $cascode gate_x gate_y source_bar drain_bar
+    lassign $replica_drain($name) strap_x bar
+    widen $source_bar $strap_x 0.6
+    draw m3 [expr {$strap_x - 0.3}] [lindex $bar 0] [expr {$strap_x + 0.3}] [lindex $source_bar 1]
+    via_area via2 [expr {$strap_x - 0.3}] [lindex $bar 0] [expr {$strap_x + 0.3}] [lindex $bar 1]
+    via_area via2 [expr {$strap_x - 0.3}] [lindex $source_bar 0] [expr {$strap_x + 0.3}] [lindex $source_bar 1]
+    strap $gate_x 0.46 $gate_y vcasr 0
+    lappend sum_straps $x $drain_bar $sum
+    set replica_span [expr {max($replica_span, abs($x) + [lindex [dict get $fet_geometry($cell) li] 2])}]
+}
+set half_cell [lindex [dict get $fet_geometry($cascode_cell($cascode_half)) li] 2]
+foreach side {-1 1} {
+    foreach kind {b a} order {0 1} {
+        set x [expr {$side * ($replica_span + 0.6 + $half_cell + $order * (2 * $half_cell + 0.6))}]
+        set cascode [fet xm2$kind[expr {$side < 0 ? 1 : 2}] $cascode_cell($cascode_half) $x $cascode_y bottom bottom]
+        lassign $cascode gate_x gate_y source_bar drain_bar
+        set source_x [clear_x $x 0.6 $blocked_above]
+        widen $source_bar $source_x 0.6
+        bar_strap $source_x 0.6 $source_bar m1${kind}_d
+        lappend feeds(m1${kind}_d) $source_x
+        strap $gate_x 0.46 $gate_y vcas 0
+        bar_strap $x 0.6 $drain_bar [expr {$kind eq "a" ? "dp" : "dn"}]
     }
 }
 
 # Loads and replica loads
-set load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_5p73 l $load_length viagt 100]
-set replica_load_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l $replica_load_length viagt 100]
-set load_pitch [expr {$load_width + 0.4}]
-set replica_pitch [expr {$replica_load_width + 0.4}]
-set bar [list [expr {$row3 - $replica_load_length / 2.0 - 1.9}] [expr {$row3 - $replica_load_length / 2.0 - 0.2}]]
-set pad [list [expr {$load_y - $load_length / 2.0 - 1.85}] [expr {$load_y - $load_length / 2.0 - 0.1}]]
-set group_span [expr {$replica_load_count * $replica_pitch}]
-foreach side {-1 1} sum {sa sb} suffix {a b} {
-    set start [expr {$side * 0.2}]
-    for {set i 0} {$i < $replica_load_count} {incr i} {
-        set x [expr {$start + $side * ($i + 0.5) * $replica_pitch}]
-        put $replica_load_cell xr$suffix[expr {$i + 1}] $x $row3
-        via_area via1 [expr {$x - 0.61}] [lindex $bus(vdd) 0] [expr {$x + 0.61}] [lindex $bus(vdd) 1]
-        via_area via1 [expr {$x - 0.61}] [lindex $bar 0] [expr {$x + 0.61}] [lindex $bar 1]
-    }
-    set group_end [expr {$start + $side * $group_span}]
-    draw m2 [expr {min($start, $group_end)}] [lindex $bar 0] [expr {max($start, $group_end)}] [lindex $bar 1]
-    if {$sum eq "sa"} {
-        strap $unit_x(q1n1) 0.8 $bar sa
+# The guard rings abut, and the rows stand aligned at their tops. Each
+# replica load lands on its sum bus through its own metal1 tail.
+set load_half [lindex [dict get $load_geometry li] 2]
+set replica_half [lindex [dict get $replica_load_geometry li] 2]
+set steps {}
+set previous {}
+foreach kind $load_row {
+    set family [expr {$kind in {la lb} ? "load" : "replica"}]
+    set geometry [expr {$family eq "load" ? $load_geometry : $replica_load_geometry}]
+    set half [lindex [dict get $geometry li] 2]
+    if {$previous eq {}} {
+        lappend steps $half
+    } elseif {$previous eq $family} {
+        lappend steps [expr {2 * $half - [dict get $geometry ring]}]
     } else {
-        strap $unit_x(q1p3) 0.8 $bar sb
+        lappend steps [expr {$last_half + 0.4 + $half}]
     }
-    set x [expr {$group_end + $side * 0.2}]
-    foreach net {dn dp} {
-        set x [expr {$x + $side * $load_pitch / 2.0}]
-        set name xrl$suffix$net
-        put $load_cell $name $x $load_y
-        via_area via1 [expr {$x - 2.78}] [lindex $bus(vdd) 0] [expr {$x + 2.78}] [lindex $bus(vdd) 1]
-        draw m2 [expr {$x - 1.2}] [lindex $pad 0] [expr {$x + 1.2}] [lindex $pad 1]
-        via_area via1 [expr {$x - 1.2}] [lindex $pad 0] [expr {$x + 1.2}] [lindex $pad 1]
-        strap $x 1.0 $pad $net
-        set x [expr {$x + $side * $load_pitch / 2.0}]
+    set previous $family
+    set last_half $half
+}
+lappend steps $last_half
+set load_span [tcl::mathop::+ {*}$steps]
+set x [expr {-$load_span / 2.0}]
+set load_top [expr {$load_y + $load_ring}]
+set counter(ra) 0
+set counter(rb) 0
+set counter(la) 0
+set counter(lb) 0
+set blocked_sums {}
+foreach kind $load_row step [lrange $steps 0 end-1] {
+    set x [expr {$x + $step}]
+    incr counter($kind)
+    if {$kind in {la lb}} {
+        set geometry $load_geometry
+        set y [expr {$load_top - [lindex [dict get $load_geometry li] 3]}]
+        put $load_cell xrl[string index $kind 1]$counter($kind) $x $y
+    } else {
+        set geometry $replica_load_geometry
+        set y $load_y
+        put $replica_load_cell xr[string index $kind 1]$counter($kind) $x $y
     }
-    set row3_edge($side) $x
+    lassign [dict get $geometry upper] left low right high
+    stack [expr {$x + $left + 0.05}] [expr {$y + $low + 0.05}] [expr {$x + $right - 0.05}] [expr {$y + $high - 0.05}] 1 4
+    lappend reach(vdd) [expr {$x + $left}] [expr {$x + $right}]
+    lappend taps(vdd) $x
+    lassign [dict get $geometry lower] left low right high
+    if {$kind in {la lb}} {
+        set net [expr {$kind eq "la" ? "dp" : "dn"}]
+        stack [expr {$x - 0.5}] [expr {$y + $low + 0.05}] [expr {$x + 0.5}] [expr {$y + $high - 0.05}] 1 3
+        strap $x 1.0 [expr {$y + $low + 0.05}] $net
+        lappend blocked_sums [expr {$x - 0.5}] [expr {$x + 0.5}]
+    } else {
+        set net s[string index $kind 1]
+        lassign $bus($net) layer bus_low bus_high
+        draw m1 [expr {$x - 0.5}] $bus_low [expr {$x + 0.5}] [expr {$y + $high - 0.05}]
+        stack [expr {$x - 0.5}] $bus_low [expr {$x + 0.5}] $bus_high 1 4
+        lappend reach($net) [expr {$x - 0.5}] [expr {$x + 0.5}]
+        lappend taps($net) $x
+        lappend blocked_sums [expr {$x - 0.5}] [expr {$x + 0.5}]
+    }
+}
+
+# Replica cascode drains to their sums, clear of the replica loads' tails
+foreach {x bar sum} $sum_straps {
+    set strap_x [clear_x $x 0.6 $blocked_sums]
+    widen $bar $strap_x 0.6
+    bar_strap $strap_x 0.6 $bar $sum
 }
 
 # Replica load clamps
-set clamp_half [expr {[cell_width $clamp_fingers] / 2.0}]
+set clamp_half [lindex [dict get $fet_geometry($clamp_cell) li] 2]
+set clamp_y [expr {$load_top - 2 * $load_ring + [lindex [dict get $fet_geometry($clamp_cell) li] 3]}]
 foreach side {-1 1} suffix {a b} sum {sa sb} {
-    set x [expr {$side * ($clamp_half + 0.3)}]
-    set clamp [fet xd$suffix sky130_fd_pr__nfet_01v8_lvt $clamp_fingers $x $row4 bottom top]
-    gate_strap $clamp vdd
+    set x [expr {$side * ($load_span / 2.0 + 0.6 + $clamp_half)}]
+    set clamp [fet xd$suffix $clamp_cell $x $clamp_y top bottom]
+    lassign $clamp gate_x gate_y source_bar drain_bar
+    strap $gate_x 0.46 $gate_y vdd 0
     foreach offset {-8 0 8} {
-        strap [expr {$x + $offset}] 1.0 [lindex $clamp 3] vdd
+        bar_strap [expr {$x + $offset}] 1.0 $drain_bar vdd 0
     }
-    if {$sum eq "sa"} {
-        strap $unit_x(q3p) 0.8 [lindex $clamp 2] sa
-    } else {
-        strap $unit_x(q3n) 0.8 [lindex $clamp 2] sb
-    }
+    bar_strap $x 1.0 $source_bar $sum 0
 }
 
 # Gate-source capacitors
-set mim_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
-set plate_top [expr {$lower_bottom - 1.6}]
-set mim_y [expr {$plate_top - $mim_side / 2.0 - 0.2}]
+# The gate plate is reached on metal4 from a metal3 strap that passes under
+# the other buses, and the source plate by a metal3 strap into the bottom plate.
+set blocked_below {}
+foreach x $unit_x kind $row {
+    if {$kind eq "d"} continue
+    set source_x [expr {$x + [lindex [dict get $unit_geometry stripes] 1]}]
+    lappend blocked_below [expr {$source_x - 0.3}] [expr {$source_x + 0.3}] [expr {$x - 0.23}] [expr {$x + 0.23}]
+}
+lassign [dict get $mim_geometry m3] mim_left mim_bottom mim_right mim_top
+set landing [expr {[lindex $bus(gn) 1] - 0.6}]
+set plate_top [expr {$landing - 0.46 - 1.6}]
+set mim_y [expr {$plate_top - $mim_top}]
 foreach side {-1 1} suffix {a b} gate {gp gn} source {sp sn} {
     set x [expr {$side * ($mim_side / 2.0 + 2.0)}]
     put $mim_cell xcex$suffix $x $mim_y
-    set source_x [expr {$side * 11.25}]
-    draw m3 [expr {$source_x - 0.75}] [expr {$plate_top - 0.5}] [expr {$source_x + 0.75}] [lindex $bus($source) 1]
-    via_area via2 [expr {$source_x - 0.75}] [lindex $bus($source) 0] [expr {$source_x + 0.75}] [lindex $bus($source) 1]
-    lappend reach($source) [expr {$source_x - 0.75}] [expr {$source_x + 0.75}]
-    set gate_x [expr {$side * 7.25}]
-    lassign $bus($gate) low high
-    draw m4 [expr {$gate_x - 0.75}] [expr {$plate_top - 1.0}] [expr {$gate_x + 0.75}] $high
-    draw m3 [expr {$gate_x - 0.75}] $low [expr {$gate_x + 0.75}] $high
-    via_area via3 [expr {$gate_x - 0.75}] $low [expr {$gate_x + 0.75}] $high
-    via_area via2 [expr {$gate_x - 0.75}] $low [expr {$gate_x + 0.75}] $high
-    lappend reach($gate) [expr {$gate_x - 0.75}] [expr {$gate_x + 0.75}]
+    set gate_x [clear_x [expr {$x - $side * 7.0}] 1.2 $blocked_below]
+    strap $gate_x 1.2 [expr {$landing - 0.46}] $gate 0
+    via_area via3 [expr {$gate_x - 0.6}] [expr {$landing - 0.46}] [expr {$gate_x + 0.6}] $landing
+    draw m4 [expr {$gate_x - 0.6}] [expr {$plate_top - 1.0}] [expr {$gate_x + 0.6}] $landing
+    set source_x [clear_x [expr {$x + $side * 7.0}] 1.2 $blocked_below]
+    strap $source_x 1.2 [expr {$plate_top - 0.5}] $source 0
 }
 
-# Substrate rails and spines
-set spine_left [expr {min($left_edge, $row3_edge(-1)) - 1.6}]
-set spine_right [expr {max(-$left_edge, $row3_edge(1)) + 1.6}]
-foreach rail [list $rail1 $rail2 $rail3 $rail4] {
-    draw m1 $spine_left [lindex $rail 0] $spine_right [lindex $rail 1]
-}
-draw m1 $spine_left [lindex $rail1 0] [expr {$spine_left + 1.0}] [lindex $rail4 1]
-draw m1 [expr {$spine_right - 1.0}] [lindex $rail1 0] $spine_right [lindex $rail4 1]
-via_area via1 $spine_left [lindex $rail1 0] $spine_right [lindex $bus(vss) 1]
-
-# Buses and ports
+# Port positions at the row's centre
 foreach net [array names bus] {
-    lassign $bus($net) low high
+    lappend reach($net) -0.5 0.5
+}
+
+# Bus table with a hand estimate of the drop from the port to the farthest tap
+# The estimate feeds the whole current in at the centre and shares it evenly
+# among the taps.
+set row_left [expr {[lindex $row_x 0] + $ring_left}]
+set row_right [expr {[lindex $row_x end] + $ring_right}]
+foreach net [lsort [array names bus]] {
+    lassign $bus($net) layer low high current
+    set width [expr {$high - $low}]
     if {$net in {vss vdd}} {
-        set start $spine_left
-        set end $spine_right
+        set start [expr {min($row_left, [tcl::mathfunc::min {*}$reach($net)])}]
+        set end [expr {max($row_right, [tcl::mathfunc::max {*}$reach($net)])}]
     } else {
         set start [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.5}]
         set end [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
     }
-    draw m2 $start $low $end $high
-    box values [on_grid [expr {$start + 0.1}]]um [on_grid $low]um [on_grid [expr {$start + 0.5}]]um [on_grid $high]um
-    label $net c m2
+    draw $layer $start $low $end $high
+    box values -0.2um [on_grid $low]um 0.2um [on_grid $high]um
+    label $net c $layer
     port make
+
+    set sheet [expr {$layer eq "m4" ? $thick_sheet : $thin_sheet}]
+    set drop 0
+    if {[info exists taps($net)] && $current > 0} {
+        set share [expr {$current / [llength $taps($net)]}]
+        foreach far $taps($net) {
+            set sum 0
+            foreach x $taps($net) {
+                if {$x * $far > 0} {
+                    set sum [expr {$sum + $share * min(abs($x), abs($far))}]
+                }
+            }
+            set drop [expr {max($drop, $sum * $sheet / $width)}]
+        }
+    }
+    puts [format "bus %s %s %.2f %.1f %.1f %.2f" $net $layer $width [expr {$end - $start}] $current $drop]
+}
+
+# Internal drain nodes of the input pair
+foreach net {m1a_d m1b_d} {
+    lassign $bus($net) layer low high
+    box values -0.2um [on_grid $low]um 0.2um [on_grid $high]um
+    label $net c $layer
+}
+
+# Centroids
+foreach group {side_a side_b q3p q1n q1p q3n sum_a sum_b} {
+    set values $centroid($group)
+    puts [format "centroid %s %.3f" $group [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]]
+}
+
+# Gate resistance of one side
+# Each finger is contacted at both ends, which leaves a twelfth of its own
+# resistance and half of one end's contacts, and the fingers are in parallel.
+# The unit's gate strap and the bus add their share.
+dict with unit_geometry {
+    set finger [expr {$poly_sheet * $::unit_finger / $length / 12.0 + ($poly_contact + $li_contact) / 2.0}]
+}
+set fingers [expr {$counter(a) * $unit_active}]
+lassign $bus(gp) layer low high
+set strap_length [expr {$ring_top - $low}]
+set strap_ohm [expr {$thick_sheet * $strap_length / 0.46 / $counter(a)}]
+set bus_ohm [expr {$thick_sheet * [lindex $row_x end] / ($high - $low) / 6.0}]
+foreach side {a b} {
+    puts [format "gate_resistance %s %.2f" $side [expr {$finger / $fingers + $strap_ohm + $bus_ohm}]]
 }
 
 file mkdir build/layout
