@@ -448,7 +448,8 @@ bus gp m4 2.0 0 [expr {$y - 2.0}]
 set y [expr {$y - 2.6}]
 bus gn m4 2.0 0 [expr {$y - 2.0}]
 set channel_bottom [expr {$y - 2.0}]
-# Gates only
+# Gates only. The tap lines run the whole row, so every gate strap of either
+# side crosses each of them once.
 set tap_y [expr {[lindex $bus(vss) 1] + 0.1}]
 foreach net {t3p t1p t1n t3n} {
     bus $net m2 0.4 0 $tap_y
@@ -681,7 +682,7 @@ set row_right [expr {[lindex $row_x end] + $ring_right}]
 foreach net [lsort [array names bus]] {
     lassign $bus($net) layer low high current
     set width [expr {$high - $low}]
-    if {$net in {vss vdd}} {
+    if {$net in {vss vdd t3p t1p t1n t3n}} {
         set start [expr {min($row_left, [tcl::mathfunc::min {*}$reach($net)])}]
         set end [expr {max($row_right, [tcl::mathfunc::max {*}$reach($net)])}]
     } else {
