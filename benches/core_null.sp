@@ -61,15 +61,15 @@ alter rforce r=1m
 let start = vg_servo - 0.15
 let stop = vg_servo + 0.15
 set servo_level = $&vg_servo
-save v(vg) @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+save v(vg) @m.xdut.xcore.xm1a1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b1.msky130_fd_pr__nfet_01v8[id]
 
 * Tight tolerances, because a third derivative of default-tolerance currents is noise
 option reltol=1e-8 abstol=1e-16 vntol=1e-12
 dc vsweep $&start $&stop 2m
 
 * Third derivative of each input device's current
-let ia = @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
-let ib = @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+let ia = @m.xdut.xcore.xm1a1.msky130_fd_pr__nfet_01v8[id]
+let ib = @m.xdut.xcore.xm1b1.msky130_fd_pr__nfet_01v8[id]
 let g3a = deriv(deriv(deriv(ia)))
 let g3b = deriv(deriv(deriv(ib)))
 meas dc null_a_v find v(vg) when g3a=0 fall=1
