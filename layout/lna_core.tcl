@@ -216,6 +216,13 @@ proc strap {x width from net {tap 1}} {
     set left [expr {$x - $width / 2.0}]
     set right [expr {$x + $width / 2.0}]
     draw m3 $left $from $right [expr {$from < $low ? $high : $low}]
+
+    # Narrow straps widen to a via pad on the bus
+    if {$width < 0.5} {
+        set left [expr {$x - 0.25}]
+        set right [expr {$x + 0.25}]
+        draw m3 $left $low $right $high
+    }
     if {$layer eq "m4"} {
         via_area via3 $left $low $right $high
     } else {
@@ -249,6 +256,8 @@ proc unit {name x y gate source drain {tap 1}} {
     set s [lmap value $stripes {expr {$x + $value}}]
 
     # Gate heads
+    # The gate strap rises over the middle gate, well clear of the source strap.
+    set gate_x [lindex $g [expr {$nf / 2}]]
     set vias {}
     foreach side {1 -1} {
         set row_y [expr {$y + $side * ($half_width + $pad_offset)}]
@@ -277,10 +286,10 @@ proc unit {name x y gate source drain {tap 1}} {
         draw m1 [expr {$low - $half_contact - 0.06}] [expr {$row_y - $half_contact - 0.03}] \
             [expr {$high + $half_contact + 0.06}] [expr {$row_y + $half_contact + 0.03}]
         set via_y [expr {$row_y + $side * ($half_contact + 0.03)}]
-        via_stack $x $via_y 1 3
+        via_stack $gate_x $via_y 1 3
         lappend vias $via_y
     }
-    draw m3 [expr {$x - 0.23}] [expr {[lindex $vias 1] - 0.23}] [expr {$x + 0.23}] [expr {[lindex $vias 0] + 0.23}]
+    draw m3 [expr {$gate_x - 0.15}] [lindex $vias 1] [expr {$gate_x + 0.15}] [lindex $vias 0]
 
     # Dummy gates to their outer stripes
     foreach k [list 0 [expr {$nf - 1}]] outer [list 0 $nf] {
@@ -298,12 +307,12 @@ proc unit {name x y gate source drain {tap 1}} {
     }
 
     # Source and drain bars
-    # The source strap rises on the first source stripe and the drain strap on
-    # the last, so the drain bar reaches over to it.
+    # The source strap rises on the first source stripe and the drain strap
+    # beside the last, so the drain bar reaches over to it.
     set lower [list [expr {$y - $half_width + 0.1}] [expr {$y - 0.15}]]
     set upper [list [expr {$y + 0.15}] [expr {$y + $half_width - 0.1}]]
     set source_x [lindex $s 1]
-    set drain_x [lindex $s end-1]
+    set drain_x [expr {([lindex $s end-1] + [lindex $s end]) / 2.0}]
     if {$source eq $drain} {
         set groups [list $lower $s $source_x $upper $s $source_x]
         draw m2 [expr {$source_x - 0.3}] [lindex $lower 0] [expr {$source_x + 0.3}] [lindex $upper 1]
@@ -330,7 +339,7 @@ proc unit {name x y gate source drain {tap 1}} {
     }
 
     # Straps
-    strap $x 0.46 [lindex $vias 1] $gate 0
+    strap $gate_x 0.3 [lindex $vias 1] $gate 0
     bar_strap $source_x 0.6 $lower $source $tap
     if {$source ne $drain} {
         return [list $drain_x $upper]
@@ -437,17 +446,19 @@ foreach {name tap sum fingers} $replicas {
 set y [expr {$ring_bottom - 0.5}]
 # 2.4 mA of replica sources at the null, and room for the four tap lines below
 bus vss m4 4.0 2.4 [expr {$y - 4.0}]
-set y [expr {$y - 4.0 - 0.6}]
+set y [expr {$y - 4.6}]
 # 3.0 mA of gain-mode source current
 bus sp m4 3.0 3.0 [expr {$y - 3.0}]
-set y [expr {$y - 3.6}]
-bus sn m4 3.0 3.0 [expr {$y - 3.0}]
-set y [expr {$y - 3.6}]
+set y [expr {$y - 5.0}]
 # No DC, and 2 um keeps the gate wiring near 0.1 Ohm without loading the input
 bus gp m4 2.0 0 [expr {$y - 2.0}]
-set y [expr {$y - 2.6}]
+set y [expr {$y - 4.0}]
+set shield [list [expr {$y - 1.0}] $y]
+set y [expr {$y - 3.0}]
 bus gn m4 2.0 0 [expr {$y - 2.0}]
-set channel_bottom [expr {$y - 2.0}]
+set y [expr {$y - 4.0}]
+bus sn m4 3.0 3.0 [expr {$y - 3.0}]
+set channel_bottom [expr {$y - 3.0}]
 # Gates only. The tap lines run the whole row, so every gate strap of either
 # side crosses each of them once.
 set tap_y [expr {[lindex $bus(vss) 1] + 0.1}]
@@ -455,7 +466,7 @@ foreach net {t3p t1p t1n t3n} {
     bus $net m2 0.4 0 $tap_y
     set tap_y [expr {$tap_y + 0.9}]
 }
-set tie_y [expr {$ring_bottom - 0.5 - 0.23 - 0.1}]
+set tie_y [expr {[lindex $bus(vss) 2] - 0.35}]
 
 # Channel above the row
 set y [expr {$ring_top + 0.6}]
@@ -512,17 +523,12 @@ foreach kind $row x $row_x {
     lappend unit_x $x
 }
 
-# Substrate ties on every shared ring side
+# Shared ring sides
 set ring [dict get $unit_geometry ring]
 set edges [list [expr {[lindex $unit_x 0] + $ring_left + $ring / 2.0}]]
 foreach x $unit_x {
     lappend edges [expr {$x + $ring_right - $ring / 2.0}]
 }
-foreach edge $edges {
-    draw m1 [expr {$edge - 0.17}] [expr {$ring_bottom + 0.2}] [expr {$edge + 0.17}] $tie_y
-    stack [expr {$edge - 0.25}] [expr {$tie_y - 0.25}] [expr {$edge + 0.25}] [expr {$tie_y + 0.25}] 1 4
-}
-
 # Cascodes
 # Each replica cascode stands over its unit, whose drain strap rises into the
 # cascode's source bar. The core cascodes stand in pairs beyond the replicas.
@@ -649,24 +655,55 @@ foreach side {-1 1} suffix {a b} sum {sa sb} {
 # The gate plate is reached on metal4 from a metal3 strap that passes under
 # the other buses, and the source plate by a metal3 strap into the bottom plate.
 set blocked_below {}
+set mim_straps {}
 foreach x $unit_x kind $row {
     if {$kind eq "d"} continue
     set source_x [expr {$x + [lindex [dict get $unit_geometry stripes] 1]}]
-    lappend blocked_below [expr {$source_x - 0.3}] [expr {$source_x + 0.3}] [expr {$x - 0.23}] [expr {$x + 0.23}]
+    set gate_x [expr {$x + [lindex [dict get $unit_geometry gates] [expr {[dict get $unit_geometry nf] / 2}]]}]
+    lappend blocked_below [expr {$source_x - 0.3}] [expr {$source_x + 0.3}] [expr {$gate_x - 0.25}] [expr {$gate_x + 0.25}]
 }
+
 lassign [dict get $mim_geometry m3] mim_left mim_bottom mim_right mim_top
-set landing [expr {[lindex $bus(gn) 1] - 0.6}]
+set landing [expr {$channel_bottom - 0.6}]
 set plate_top [expr {$landing - 0.46 - 1.6}]
 set mim_y [expr {$plate_top - $mim_top}]
 foreach side {-1 1} suffix {a b} gate {gp gn} source {sp sn} {
     set x [expr {$side * ($mim_side / 2.0 + 2.0)}]
     put $mim_cell xcex$suffix $x $mim_y
     set gate_x [clear_x [expr {$x - $side * 7.0}] 1.2 $blocked_below]
+    lappend mim_straps [expr {$gate_x - 0.6}] [expr {$gate_x + 0.6}]
     strap $gate_x 1.2 [expr {$landing - 0.46}] $gate 0
     via_area via3 [expr {$gate_x - 0.6}] [expr {$landing - 0.46}] [expr {$gate_x + 0.6}] $landing
     draw m4 [expr {$gate_x - 0.6}] [expr {$plate_top - 1.0}] [expr {$gate_x + 0.6}] $landing
     set source_x [clear_x [expr {$x + $side * 7.0}] 1.2 $blocked_below]
+    lappend mim_straps [expr {$source_x - 0.6}] [expr {$source_x + 0.6}]
     strap $source_x 1.2 [expr {$plate_top - 0.5}] $source 0
+}
+
+set row_left [expr {[lindex $row_x 0] + $ring_left}]
+set row_right [expr {[lindex $row_x end] + $ring_right}]
+
+# Substrate ties on the shared ring sides, except under the capacitor straps
+foreach edge $edges {
+    set clear 1
+    foreach {low high} $mim_straps {
+        if {$edge + 0.25 + $metal_spacing > $low && $edge - 0.25 - $metal_spacing < $high} {
+            set clear 0
+        }
+    }
+    if {!$clear} continue
+    draw m1 [expr {$edge - 0.17}] [expr {$ring_bottom + 0.2}] [expr {$edge + 0.17}] $tie_y
+    stack [expr {$edge - 0.25}] [expr {$tie_y - 0.25}] [expr {$edge + 0.25}] [expr {$tie_y + 0.25}] 1 4
+}
+
+# Shield between the gate buses
+# A vss line keeps gp and gn from facing each other along the row, and is
+# tied to the vss bus past both ends of the row.
+lassign $shield low high
+draw m4 [expr {$row_left - 0.7}] $low [expr {$row_right + 0.7}] $high
+foreach x [list [lindex $edges 0] [lindex $edges end]] {
+    strap $x 0.6 [expr {[lindex $bus(vss) 1] > $high ? $low : $high}] vss 0
+    via_area via3 [expr {$x - 0.3}] $low [expr {$x + 0.3}] $high
 }
 
 # Port positions at the row's centre
@@ -677,8 +714,6 @@ foreach net [array names bus] {
 # Bus table with a hand estimate of the drop from the port to the farthest tap
 # The estimate feeds the whole current in at the centre and shares it evenly
 # among the taps.
-set row_left [expr {[lindex $row_x 0] + $ring_left}]
-set row_right [expr {[lindex $row_x end] + $ring_right}]
 foreach net [lsort [array names bus]] {
     lassign $bus($net) layer low high current
     set width [expr {$high - $low}]
