@@ -613,6 +613,7 @@ foreach kind $load_row step [lrange $steps 0 end-1] {
     stack [expr {$x + $left + 0.05}] [expr {$y + $low + 0.05}] [expr {$x + $right - 0.05}] [expr {$y + $high - 0.05}] 1 4
     lappend reach(vdd) [expr {$x + $left}] [expr {$x + $right}]
     lappend taps(vdd) $x
+    lappend load_tops $x $kind
     lassign [dict get $geometry lower] left low right high
     if {$kind in {la lb}} {
         set net [expr {$kind eq "la" ? "dp" : "dn"}]
@@ -628,6 +629,30 @@ foreach kind $load_row step [lrange $steps 0 end-1] {
         lappend taps($net) $x
         lappend blocked_sums [expr {$x - 0.5}] [expr {$x + 0.5}]
     }
+}
+
+# Drop on the vdd bus at each sum's load tops
+# Each drain load carries half of 3.0 mA and each replica load an eighth of
+# 1.2 mA, fed from the port at the centre.
+lassign $bus(vdd) layer low high
+foreach {x kind} $load_tops {
+    lappend load_current $x [expr {$kind in {la lb} ? 1.5 : 0.15}]
+}
+foreach sum {ra rb} {
+    set total 0
+    set count 0
+    foreach {far kind} $load_tops {
+        if {$kind ne $sum} continue
+        set drop 0
+        foreach {x current} $load_current {
+            if {$x * $far > 0} {
+                set drop [expr {$drop + $current * min(abs($x), abs($far))}]
+            }
+        }
+        set total [expr {$total + $drop * $thick_sheet / ($high - $low)}]
+        incr count
+    }
+    puts [format "load_tops s%s %.3f" [string index $sum 1] [expr {$total / $count}]]
 }
 
 # Replica cascode drains to their sums, clear of the replica loads' tails
