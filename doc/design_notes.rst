@@ -242,3 +242,73 @@ Ramp operating points still fell back at one nominal seed
   The sign-off after that still lost seed 2, because the mismatch bench's servo figures came
   from the servo check, which reads the whole log once more. They are now read from the point
   file alone, after the bench's own check of the log up to the sweeps.
+
+Redrawn core
+------------
+
+These failures were met while the core was redrawn as one interleaved row of identical units.
+Figures come from ``signoff sim`` runs of the extracted core unless the schematic is named.
+
+Gate resistance out of reach with 5 um fingers
+  A finger contacted at both ends keeps a twelfth of its own poly resistance, and a 5 um finger
+  has 1.6 kOhm, so 24 of them leave 5.6 Ohm a side before any contact is counted, over the 5 Ohm
+  allowed. The input devices and the replica units now use 2.5 um fingers, 48 a side, with poly
+  heads across the fingers and a contact on every finger end. The layout script estimates 3.1 Ohm
+  a side for the fingers and contacts and 3.5 Ohm with the straps and the bus. The total width is
+  unchanged, but the finger sits in another model bin. At tt and equal current density its gm3
+  null lies 3.4 mV higher and its gm at 0.8 V is 9 % lower (one-device ngspice runs).
+
+Stress terms reach only the schematic
+  Magic's extracted netlist carries no ``sa``, ``sb`` or ``sd`` (none appear in
+  ``build/extracted/lna_core.spice``), so extracted runs see no stress at all. Every input and
+  replica unit is drawn alike, so the schematic passes the drawn edges on each of them (``sa`` and
+  ``sb`` of 0.79 um, ``sd`` of 0.33 um). The kit's wrapper takes these in microns like ``w`` and
+  ``l``, and a first trial in metres shifted a two-finger cell by about 150 mV. In a one-device
+  run at 15 uA/um the unit needs 2.4 mV less gate voltage with the drawn edges than without stress
+  terms, and 7.5 mV more with the 0.31 um edges of an isolated cell. The replica null bench reads
+  0.8202 V on the schematic with the edges and 0.8225 V on the extracted core at tt.
+
+Generators drew distorted devices under micron units
+  The first script set ``units microns`` for the whole run, to read the generated cells' geometry.
+  The device generators read the box in internal units, drew fingers at a 0.285 um pitch and
+  reported mcon widths under 0.17 um. Microns are now set only while a cell is measured.
+
+Abutting guard rings merged their contacts
+  Units placed ring against ring put two rows of tap contacts and vias edge to edge, which KLayout
+  read as 0.34 um contacts (``ct.1_b``, ``licon.1``). Neighbouring units now share one ring side,
+  and the rings of different cells, such as the drain and replica loads, stand 0.4 um apart.
+
+Added gate contacts short of poly overlap
+  The contacts added on the finger ends had 0.06 um of poly toward the diffusion and 0.05 um at
+  the ends of the heads, and Magic flagged ``licon.8a``. The heads now reach 0.08 um past every
+  contact toward the diffusion.
+
+Single-finger replica cascodes left their units open
+  LVS found the -d and -3d replica drains open. The source bar of a one-finger cascode was
+  stretched only around the rising strap, which left a gap to the bar itself. A bar is now
+  stretched from its own end to the strap.
+
+Tap lines coupled unequally to the gate buses
+  With each tap line running only as far as its replicas, five side-a gate straps crossed ``t1n``
+  against three of side b, and ``t1n`` read 0.52 fF to ``gp`` against 0.34 fF to ``gn``. Every tap
+  line now runs the whole row, so each gate strap crosses it once. The couplings of ``t1n`` and
+  ``t1p`` to the two gates now agree within 0.2 %. The +3d and -3d units sit side by side at the
+  centre with one input neighbour each, and ``t3p`` reads 1.01 fF to ``gp`` against 0.84 fF to
+  ``gn``, ``t3n`` 1.05 fF against 1.03 fF.
+
+Gate wiring raised the noise figure
+  The first redrawn core read 4.49 dB at ss_hot against 4.03 dB on the schematic, with 170 fF of
+  wiring on ``gp`` against 97 fF in the earlier core. Removing all of ``gp``'s and ``gn``'s wiring
+  capacitance from the extracted netlist gave 4.11 dB, and removing only the part to the source
+  4.22 dB. Of the 100 fF to ``sp``, 69 fF belongs to the MIM and was there before. The rest comes
+  from the twelve gate straps that cross the vss and source buses, and from the poly heads beside
+  the rings. The gate straps are now 0.3 um wide and 0.75 um clear of the source straps, and a vss
+  line runs between ``gp`` and ``gn``, which left 156 fF on ``gp`` and 4.47 dB at ss_hot. Putting
+  the gate buses next to the row saved a further 0.03 dB but unbalanced the taps' couplings, so it
+  was not kept.
+
+Gain-mode current 6 % low after the finger change
+  The core now carries 2.82 mA a side in gain mode instead of 3.0 mA, because the bias block's
+  reference is still one 5 um finger while the input device is made of 2.5 um fingers in
+  another model bin. A trial with the reference drawn as two 2.5 um fingers gave 3.09 mA a side
+  and 4.40 dB at ss_hot. The bias block is unchanged so far.

@@ -1,6 +1,8 @@
 # LNA core layout
 
 # Device sizes
+# Fingers of 2.5 um, contacted at both ends, keep the input gate near 3 Ohm a
+# side. Each unit is four of them, the width of one replica.
 set gate_length 0.15
 set unit_finger 2.5
 set unit_active 4
@@ -49,7 +51,6 @@ set contact [dict get $rules contact_size]
 set half_contact [expr {$contact / 2.0}]
 set contact_inset [expr {[dict get $rules diff_surround] + $half_contact}]
 set pad_offset [dict get $rules gate_to_polycont]
-set poly_end [dict get $rules gate_extension]
 set poly_margin [dict get $rules poly_surround]
 set li_margin [dict get $rules metal_surround]
 set pad_half [expr {$half_contact + $poly_margin}]
@@ -122,7 +123,7 @@ proc measure {cell {nf 0} {length 0}} {
     set outline [box values]
     units internal
     set geometry [dict create]
-    foreach layer {li m1 m3 nfet nfetlvt ndiff xhrpoly} {
+    foreach layer {li m3 nfet nfetlvt ndiff xhrpoly} {
         dict set geometry $layer [extent $layer {*}$outline]
     }
 
@@ -248,7 +249,7 @@ proc bar_strap {x width bar net {tap 1}} {
 # contact is added, and the outer ones move inward to keep poly spacing to
 # the dummy gates' contacts.
 proc unit {name x y gate source drain {tap 1}} {
-    global unit_cell unit_geometry half_contact pad_offset poly_end poly_margin li_margin pad_half
+    global unit_cell unit_geometry half_contact pad_offset li_margin pad_half
     put $unit_cell $name $x $y
     dict with unit_geometry {}
     set last_active [expr {$nf - 2}]
@@ -437,7 +438,6 @@ for {set k 0} {$k < $count} {incr k} {
 foreach {name tap sum fingers} $replicas {
     set replica_tap($name) $tap
     set replica_sum($name) $sum
-    set replica_fingers($name) $fingers
 }
 
 # Channel below the row
@@ -561,7 +561,6 @@ foreach side {-1 1} {
         set source_x [clear_x $x 0.6 $blocked_above]
         widen $source_bar $source_x 0.6
         bar_strap $source_x 0.6 $source_bar m1${kind}_d
-        lappend feeds(m1${kind}_d) $source_x
         strap $gate_x 0.46 $gate_y vcas 0
         bar_strap $x 0.6 $drain_bar [expr {$kind eq "a" ? "dp" : "dn"}]
     }
