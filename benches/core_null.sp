@@ -50,8 +50,8 @@ xdut inp inn outp outn mode iref ota_out vg vdd 0 cisna_open
 .control
 * Input device probes, every instance of each device
 * The drain currents of all instances listed for a side are added.
-set probes_a = ( @m.xdut.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] )
-set probes_b = ( @m.xdut.xcore.xm1b.msky130_fd_pr__nfet_01v8[id] )
+set probes_a = ( @m.xdut.xcore.xm1a1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1a12.msky130_fd_pr__nfet_01v8[id] )
+set probes_b = ( @m.xdut.xcore.xm1b1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b6.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b7.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b8.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b9.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b10.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b11.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm1b12.msky130_fd_pr__nfet_01v8[id] )
 
 * Closed servo
 op
