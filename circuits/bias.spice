@@ -28,8 +28,10 @@ xmpr6 vg_mirror pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.
 * The cascode copies the core's drain voltage onto the reference finger, and
 * the gate is taken from the top of the pair as in a low-voltage cascode mirror.
 * Its width follows the core cascode's current density (16 fingers for 24)
+* The reference takes the input unit's 2.5 um fingers, because a 5 um finger
+* sits in another model bin and left the core 6 % short of 3.0 mA.
 xmrc vg_mirror vcas refs vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 nf=1 ad=0.9657 as=0.9657 pd=7.24 ps=7.24
-xmr refs vg_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmr refs vg_mirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 
 * Cascode bias, 25 uA
 * vcas sits one cascode VGS plus 0.45 V above ground, which keeps the input

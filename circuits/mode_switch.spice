@@ -30,8 +30,9 @@ xcas_off vcasr enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * the bias block's 25 uA while vg is above the floor. Where it starves, iclamp rises
 * and the pull-up lifts vg past the OTA's 15 uA sink. The floor sits at 2.5 uA/um,
 * under a quarter of the null's current density at every corner, so it follows the
-* null through process and temperature and leans on no resistor.
-xsense iclamp vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* null through process and temperature and leans on no resistor. Its four 2.5 um
+* fingers keep it in the input unit's model bin.
+xsense iclamp vg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 xpull vdd iclamp vg vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * Damp the clamp loop
