@@ -10,6 +10,7 @@ from pathlib import Path
 # Bench, figure, corner, scale to the difference's unit, that unit
 FIGURES = (
     ("lna_core_null", "vg_null", "tt", 1e3, "mV"),
+    ("lna_core_null", "replica_above_pair_mv", "tt", 1.0, "mV"),
     ("noise", "nf_db", "tt", 1.0, "dB"),
     ("noise", "nf_db", "ss_hot", 1.0, "dB"),
 )

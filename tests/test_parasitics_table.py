@@ -34,7 +34,7 @@ def run(tmp_path, capacitance, resistance, netlist=NETLIST):
 
 def log(null, nf_tt, nf_hot):
     return (
-        f"lna_core_null tt: vg_null={null}\n"
+        f"lna_core_null tt: vg_null={null}, replica_above_pair_mv={null * 10}\n"
         f"row replica_null, met: {null} V\n"
         f"noise tt: nf_db={nf_tt}\n"
         f"noise ss_hot: nf_db={nf_hot}\n"
@@ -50,6 +50,7 @@ def test_differences_are_resistance_minus_capacitance_in_millivolts(tmp_path):
     print("checking the sign and the volt-to-millivolt scale of the null's difference")
     table = rows(run(tmp_path, log(0.8142, 3.0, 4.0), log(0.8100, 3.1, 3.9)))
     assert float(table[("lna_core_null.vg_null", "tt")][4]) == pytest.approx(-4.2, abs=1e-3)
+    assert float(table[("lna_core_null.replica_above_pair_mv", "tt")][4]) == pytest.approx(-0.042, abs=1e-4)
     assert float(table[("noise.nf_db", "tt")][4]) == pytest.approx(0.1, abs=1e-3)
     assert float(table[("noise.nf_db", "ss_hot")][4]) == pytest.approx(-0.1, abs=1e-3)
 
