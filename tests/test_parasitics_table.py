@@ -74,7 +74,7 @@ def test_couplings_sum_both_node_orders_and_scale_letters(tmp_path):
 
 def test_missing_figure_fails(tmp_path):
     print("checking that a run without the hot noise figure fails")
-    result = run(tmp_path, log(0.8, 3, 4), "lna_core_null tt: vg_null=0.8\nnoise tt: nf_db=3\n")
+    result = run(tmp_path, log(0.8, 3, 4), "lna_core_null tt: vg_null=0.8, replica_above_pair_mv=8\nnoise tt: nf_db=3\n")
     assert result.returncode != 0
     assert "ss_hot" in result.stderr
 
