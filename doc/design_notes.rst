@@ -358,5 +358,6 @@ Gate wiring raised the noise figure
 Gain-mode current 6 % low after the finger change
   The core now carries 2.82 mA a side in gain mode instead of 3.0 mA, because the bias block's
   reference is still one 5 um finger while the input device is made of 2.5 um fingers in
-  another model bin. A trial with the reference drawn as two 2.5 um fingers gave 3.09 mA a side
-  and 4.40 dB at ss_hot. The bias block is unchanged so far.
+  another model bin. The reference is now two 2.5 um fingers, and the clamp's sense device four,
+  which gives 3.09 mA a side and 4.44 dB at ss_hot with the wire loads in place. The clamp window
+  then holds one null 50 to 69 mV below vg_mirror over the six corners (``servo_window``).
