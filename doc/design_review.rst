@@ -303,3 +303,103 @@ agreed with the plan's third-order expression within 0.01 dB. The reviewer did n
 netlist, and did not check the cascode's own nonlinearity, capacitance nonlinearity or the
 res_high_po loads.
 
+
+Review of the drawn core
+------------------------
+
+With every locked row met on the extracted core, the netlists, benches, layout script, drawn core
+and datasheet were read again, and the core was also extracted with wire resistance for that
+review alone. Each finding is a case that was run or computed. The core was then redrawn, and the
+records below were made on the redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - The device row was ``a b`` (eight replica units) ``b a``: common centroid, but the replicas
+       were not interleaved with the input pair, so a gradient reached the pair and its replicas
+       unequally.
+     - serious
+     - One row of 32 identical units, 12 a side and the eight replicas, mirrored about the centre.
+       Side a, side b and the two sums sit at the centre. The single +3d and -3d units sit half a
+       pitch either side of it (-2.01 and +2.01 um), and the -d and +d groups at +0.67 and
+       -0.67 um. The tap lines run the whole row, so each gate strap crosses each tap once.
+     - ``layout/lna_core.tcl`` prints the centroids, and ``make parasitics`` records them with
+       each tap's coupling to ``gp`` and ``gn`` (``runs/parasitics.txt``).
+   * - E2
+     - Each replica unit was an isolated two-finger cell and each input half a 12-finger cell. With
+       the kit's stress terms the unit needed 24 mV more gate voltage than the input half at equal
+       current density, and no netlist passed ``sa``, ``sb`` or ``sd``.
+     - serious
+     - Every input and replica unit is the same strip of four 2.5 um fingers with a dummy gate at
+       each end, and the schematic passes the drawn ``sa`` and ``sb`` (0.79 um) and ``sd``
+       (0.33 um) on each. Magic's extraction carries none of them, so the signed-off runs see no
+       stress. The bias reference and the clamp's sense device moved to the same 2.5 um fingers.
+     - ``lna_core_null`` on the schematic and on the extracted core, which also reads the input
+       pair's own null at fixed VDS (``replica_above_pair_mv``), and ``make ladder`` on the
+       schematic.
+   * - E3
+     - The ``sa`` and ``sb`` load segments sat on opposite halves under one met2 vdd bus fed from
+       its left end, and wire resistance moved the null by 22 mV.
+     - serious
+     - RA and RB segments interleaved in common centroid under a 5 um met4 vdd bus fed at the
+       centre. The script estimates 0.362 and 0.365 mV of drop at the two sums' load tops.
+     - ``make parasitics`` (``runs/parasitics.txt``).
+   * - E4
+     - Each 5 um input finger was contacted at one end, about 29 Ohm of gate resistance a side,
+       which the models and a capacitance-only extraction never see.
+     - serious
+     - 2.5 um fingers contacted at both ends through poly heads, estimated at 3.5 Ohm a side with
+       the straps and the bus, and written beside the devices.
+     - ``make parasitics``, noise at tt and ss_hot with wire and gate resistance.
+   * - E5
+     - Source, gate and drain buses were 1 um met2 fed from the left end, about 5 Ohm from port to
+       fingers and 4.9 mA/um at the vdd feed.
+     - serious
+     - met4 buses sized from their currents with the ports at the row's centre (vdd 5 um, vss
+       4 um, sources, drains and sums 3 um, gates 2 um), each with its estimated drop.
+     - ``make parasitics``.
+   * - E6
+     - The followers set the linearity-mode IIP3 and compress early, and no compression point was
+       published.
+     - moderate
+     - Recorded and published. The followers are not changed here.
+     - ``make compression`` (``runs/compression.txt``), the datasheet's tables.
+   * - E7
+     - The datasheet quoted a gain from the available source power where the bench measures a
+       voltage gain, one output level for both modes, vg alone for the settling after a mode
+       change, and the corners' supplies wrongly.
+     - moderate
+     - Each corrected. The gates settle behind about 36 kOhm in common mode, not 21 kOhm, because
+       both share the 11.4 kOhm filter resistor.
+     - ``make gate-settling`` (``runs/gate_settling.txt``), the ``power`` bench's output levels,
+       the datasheet.
+   * - E8
+     - Estimated wire loads sat on four nets only, while each 0.1 pF on a gate moves the input
+       resonance by about 27 MHz.
+     - moderate
+     - Estimated loads on every net that leaves the core and on the internal nets of each
+       schematic block, each with its estimate. The worst S11 reaches -7 dB with 0.36 pF more on
+       each gate in linearity mode and 0.64 pF in gain mode, at ss_hot.
+     - ``make match-margin`` (``runs/match_margin.txt``).
+   * - E9
+     - No bench measured the OTA's inner mirror loop, which had oscillated near 16 MHz in an
+       earlier cut.
+     - moderate
+     - A loop-gain bench broken at the mirror follower's gate inside the whole IP. It keeps 68 to
+       69 degrees at every corner with the 12 um MIM.
+     - ``mirror_loop`` at every corner in ``make blocks`` (``runs/blocks.txt``).
+   * - E10
+     - The input pair's null in the ladder and mismatch records was taken along the whole circuit,
+       not at fixed VDS.
+     - moderate
+     - ``core_null`` also holds each input device's drain and source at their servo-point voltages
+       and sweeps the gate again in the same run. The whole-circuit figure is kept under its own
+       name.
+     - ``make ladder`` and ``make mismatch`` (``servo_above_device_null_mv``).
