@@ -361,3 +361,34 @@ Gain-mode current 6 % low after the finger change
   another model bin. The reference is now two 2.5 um fingers, and the clamp's sense device four,
   which gives 3.09 mA a side and 4.44 dB at ss_hot with the wire loads in place. The clamp window
   then holds one null 50 to 69 mV below vg_mirror over the six corners (``servo_window``).
+
+Wire and gate resistance that the sign-off does not see
+  The sign-off extracts capacitance only. ``make parasitics`` extracts the core once more with
+  wire resistance and reruns the null bench and the noise bench on it, aiming at no more than
+  3 mV of null shift and 0.15 dB of noise figure. Three attempts were recorded, and both aims are
+  still missed.
+
+  1. The first drawn core: the null moved by -22.2 mV and the NF by +1.82 dB at tt and
+     +2.09 dB at ss_hot. One resistor of 4 to 6.8 Ohm from each gate and source port to its bus
+     (1 um met2 fed from the bus's end) held about a fifth of F.
+  2. The redraw with interleaved units of 2.5 um fingers and met4 buses fed at the centre, before
+     the wire loads and the bias reference were changed: -6.6 mV, +0.56 dB at tt and +0.65 dB at
+     ss_hot. The noise summary put the ``gp`` and ``gn`` networks at 0.064 and 0.062 of F at tt
+     and the source networks at 0.02 each.
+  3. The same core with narrower gate straps and a vss line between the gate buses, with the
+     wire loads and the 2.5 um bias reference: -6.56 mV, +0.59 dB at tt and +0.69 dB at ss_hot,
+     where the NF reads 5.12 dB with resistance against the specification's 5 dB
+     (``runs/parasitics.txt``).
+
+  The null moves with the input pair. In the same run the pair's own gm3 null at fixed VDS moves
+  by -7.4 mV, so the replicas' balance stays 8.65 mV (capacitance only) and 9.48 mV (with
+  resistance) above it, a change of 0.83 mV. An operating point of the resistance netlist at the
+  null puts the +3d unit's source terminals 6.7 to 14 mV above vss, behind 138 Ohm resistors of
+  the extracted diffusion and contact network, and every unit, input or replica, has the same
+  network. The noise is mostly gate resistance. The extraction joins each finger's gate to the two
+  poly heads through single resistors (576 and 768 Ohm for one 2.5 um finger), while a finger
+  contacted at both ends has about a twelfth of its 800 Ohm for noise. By hand that overstates the
+  gate by about 3.9 Ohm a side, about 0.14 dB at tt, which still leaves the record over its aim.
+  Fingers of 1.25 um or a second row of contacts on each head would halve the gate's part, and
+  neither is drawn yet. Both aims stay in ``signoff/pending``.
+
