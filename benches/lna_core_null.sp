@@ -12,12 +12,12 @@ vcas vcas 0 1.2
 vcasr vcasr 0 1.2
 
 * Tap ladder
-* The taps follow vg at +3d, +d, -d and -3d with d = 75 mV, as the servo ladder sets them.
+* The taps follow vg at +3d, +d, -d and -3d with d = 80 mV, as the servo ladder sets them.
 vgate vg 0 0.8
-vt3p t3p vg 0.225
-vt1p t1p vg 0.075
-vt1n t1n vg -0.075
-vt3n t3n vg -0.225
+vt3p t3p vg 0.24
+vt1p t1p vg 0.08
+vt1n t1n vg -0.08
+vt3n t3n vg -0.24
 
 * Input pair at the same gate bias, sources at ground as through the source coils
 vgp gp vg 0

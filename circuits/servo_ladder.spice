@@ -21,15 +21,16 @@ xmpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 p
 xmps t3p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* String, 3 kOhm a step
-* 25 uA through 3 kOhm gives d near 75 mV at typical. Segments 1.41 um wide hold
-* each step to about 0.5 % sigma by the kit's mismatch figure.
-xr1 t3p t3m vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xr2 t3m t1p vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xr3 t1p vg vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xr4 vg t1n vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xr5 t1n t3mn vss sky130_fd_pr__res_high_po_1p41 l=11.8
-xr6 t3mn t3n vss sky130_fd_pr__res_high_po_1p41 l=11.8
+* String, 3.4 kOhm a step
+* 25 uA through 3.4 kOhm gives d near 80 mV at typical. The servo's mismatch spread
+* falls with d squared, and at 75 mV one of 30 seeds put vg above vg_mirror.
+* Segments 1.41 um wide hold each step to about 0.5 % sigma by the kit's mismatch figure.
+xr1 t3p t3m vss sky130_fd_pr__res_high_po_1p41 l=13.4
+xr2 t3m t1p vss sky130_fd_pr__res_high_po_1p41 l=13.4
+xr3 t1p vg vss sky130_fd_pr__res_high_po_1p41 l=13.4
+xr4 vg t1n vss sky130_fd_pr__res_high_po_1p41 l=13.4
+xr5 t1n t3mn vss sky130_fd_pr__res_high_po_1p41 l=13.4
+xr6 t3mn t3n vss sky130_fd_pr__res_high_po_1p41 l=13.4
 
 * Estimated wire loads
 * Route length at 0.1 fF/um, as at the top level. The ports' routes are counted there.

@@ -9,7 +9,7 @@ set unit_active 4
 set cascode_finger 5
 set cascode_half 8
 set clamp_fingers 60
-set mim_side 28
+set mim_side 26.8
 set load_length 5.05
 set replica_load_length 9.2
 
