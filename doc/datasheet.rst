@@ -28,7 +28,7 @@ Block diagram
 
 The gate coils Lg (16 nH) and source coils Ls (3.2 nH) are off the drawn core and are modelled
 with a Q of 10. The replica quad holds four copies of the input device at vg + 3d, vg - d,
-vg + d and vg - 3d (d near 75 mV), sized 1:3:3:1. Its two sums flow into ``sa`` and ``sb``, whose
+vg + d and vg - 3d (d near 80 mV), sized 1:3:3:1. Its two sums flow into ``sa`` and ``sb``, whose
 difference is proportional to gm3, and the OTA moves vg until they are equal.
 
 Ports
@@ -438,11 +438,24 @@ Layout
 ------
 
 The core is drawn by ``layout/lna_core.tcl`` with Magic's SKY130 device generators and covers
-7868 um2. The input pair and the eight replica units share one row in common-centroid order with
-dummies at both ends, and the cascodes, MIMs and resistors sit beside them. The picture is made
-by ``make layout-png``:
+14753 um2. The input pair and the replica quad are 32 identical units of four 2.5 um fingers in
+one row, 12 a side and eight replicas, each unit in its own strip with a dummy gate at each end,
+so that every finger sees the same diffusion edges. Side a, side b and the two replica sums have
+their centroids at the row's centre, and the single +3d and -3d units sit half a pitch either
+side of it. The loads and the replica loads are interleaved in one row above the cascodes, the
+supply and the signal buses run on met4 with their ports at the centre, and the MIMs sit below.
+The picture is made by ``make layout-png``:
 
 .. image:: lna_core_layout.png
+
+The sign-off extracts capacitance only. ``make parasitics`` extracts the core once more with wire
+and gate resistance (``runs/parasitics.txt``). At tt the replicas' balance then moves by -6.6 mV,
+but the input pair's own null moves by -7.4 mV with it, so the servo's offset from the pair
+changes by 0.8 mV. The noise figure rises by 0.59 dB at tt and 0.69 dB at ss_hot, to 5.12 dB
+there, which is above the specification's 5 dB. Most of it is the input gates' resistance, which
+that extraction lumps finger by finger and so overstates by about 0.14 dB (a hand estimate). Treat
+the worst-corner noise figure as the sign-off's figure plus up to 0.7 dB until the gate wiring is
+improved.
 
 Linearity against gate bias
 ---------------------------

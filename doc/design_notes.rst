@@ -392,3 +392,21 @@ Wire and gate resistance that the sign-off does not see
   Fingers of 1.25 um or a second row of contacts on each head would halve the gate's part, and
   neither is drawn yet. Both aims stay in ``signoff/pending``.
 
+Input match and noise moved by the redrawn gate wiring
+  The redrawn core put 156 fF of wiring on ``gp`` against 97 fF before, part of it to the source
+  and part to vss, so Ct grew and the input resonated low. With the wire loads in place the
+  linearity-mode S11 read -8.65 dB at ss_hot and the NF 4.44 dB, and the match tolerated only
+  0.23 pF more on each gate. The MIMs are now 26.8 um square instead of 28 um, which gives
+  -10.53 dB and 4.06 dB at ss_hot and 3.02 dB at tt (``signoff sim`` trials before the
+  sign-off).
+
+Servo point above vg_mirror at one mismatch seed
+  The first sign-off of the redrawn core lost mismatch sample 24, whose servo settled at
+  0.8613 V, 0.5 mV above that sample's vg_mirror, where every linearity check stops. Over the 30
+  seeds vg spread 18.4 mV sigma against 13.6 mV on the first drawn core, with the units now in
+  the 2.5 um finger's model bin. The stencil's error falls with the square of d, so the ladder's
+  segments are 13.4 um long instead of 11.8 um, and d is about 80 mV at tt. The same 30 seeds
+  then spread 14.7 mV sigma and every one is valid (``signoff sim`` of the ``mismatch`` bench).
+  The open-loop null still lies 47 to 66 mV below vg_mirror over the six corners
+  (``servo_window``).
+

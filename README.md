@@ -8,7 +8,7 @@ sets 3.0 mA per side. In linearity mode (`mode` high) a replica servo holds the 
 null of its third-order transconductance gm3, over process, supply and temperature.
 
 The servo works as follows. Four replicas of the input device, sized 1:3:3:1, sit at vg+3d, vg-d,
-vg+d and vg-3d (d near 75 mV) on a resistor string that hangs on `vg`. The sums
+vg+d and vg-3d (d near 80 mV) on a resistor string that hangs on `vg`. The sums
 A = I(+3d) + 3 I(-d) and B = 3 I(+d) + I(-3d) flow through matched loads into `sa` and `sb`, and
 A - B is proportional to gm3. A two-stage Miller OTA drives `vg` until `sa` equals `sb`. Far
 below the null every replica is off and the OTA sees no error, so a clamp holds `vg` above the
