@@ -102,8 +102,8 @@ has to be calibrated.
 The input gates follow the gate bias through the bias block's feed. Each gate has its own
 12.9 kOhm feed resistor and both share one 11.4 kOhm filter resistor, so in common mode each
 coupling capacitor charges through about 36 kOhm. A switch to linearity mode steps the gates by
-about 58 mV at tt. With 1 nF coupling capacitors ``gp`` and ``gn`` settle within 1 mV in 137 us
-at tt and 161 us at ss_hot, while vg itself settles in 4.6 us (``make gate-settling``,
+about 59 mV at tt. With 1 nF coupling capacitors ``gp`` and ``gn`` settle within 1 mV in 139 us
+at tt and 165 us at ss_hot, while vg itself settles in 4.0 us (``make gate-settling``,
 ``runs/gate_settling.txt``, extracted). The settling time scales with your coupling capacitance,
 so keep it at 1 nF or less, and allow about 14 us per 100 pF after a mode change. With the 100 pF
 of the ``function`` bench the tone gain 24 us after a dead start lies within 0.1 dB of the
@@ -391,7 +391,8 @@ its route.
 The input match is the most sensitive to these loads, because the gate coil resonates with Ct
 near 1.65 pF. ``make match-margin`` (``runs/match_margin.txt``, extracted) adds capacitance on
 each gate node (``gp`` and ``gn``) and records the worst S11 from 860 to 960 MHz over the five
-corners and ss_cold_low_rc. ss_hot is the worst corner at every point.
+corners and ss_cold_low_rc. ss_hot is the worst corner at every point but gain mode with
+nothing added, where ff_cold is.
 
 .. list-table:: Worst S11 with capacitance added on each gate node
    :header-rows: 1
@@ -401,36 +402,36 @@ corners and ss_cold_low_rc. ss_hot is the worst corner at every point.
      - Gain mode
      - Linearity mode
    * - 0
-     - -12.15 dB
-     - -9.84 dB
+     - -11.52 dB
+     - -10.65 dB
    * - 0.1 pF
-     - -11.19 dB
-     - -8.91 dB
+     - -12.01 dB
+     - -9.49 dB
    * - 0.2 pF
-     - -10.25 dB
-     - -8.10 dB
+     - -10.78 dB
+     - -8.51 dB
    * - 0.3 pF
-     - -9.37 dB
-     - -7.40 dB
+     - -9.71 dB
+     - -7.69 dB
    * - 0.4 pF
-     - -8.58 dB
-     - -6.78 dB
+     - -8.78 dB
+     - -6.99 dB
    * - 0.5 pF
-     - -7.87 dB
-     - -6.24 dB
+     - -7.97 dB
+     - -6.38 dB
    * - 0.6 pF
-     - -7.24 dB
-     - -5.77 dB
+     - -7.27 dB
+     - -5.86 dB
    * - 0.7 pF
-     - -6.68 dB
-     - -5.35 dB
+     - -6.67 dB
+     - -5.41 dB
    * - 0.8 pF
-     - -6.18 dB
-     - -4.98 dB
+     - -6.13 dB
+     - -5.01 dB
 
-Interpolated linearly between the recorded points, the worst S11 reaches -7 dB with 0.36 pF
+Interpolated linearly between the recorded points, the worst S11 reaches -7 dB with 0.40 pF
 added on each gate in linearity mode and with 0.64 pF in gain mode. The match therefore
-tolerates about 0.36 pF of gate capacitance beyond the estimate, 18 times the estimated gate
+tolerates about 0.4 pF of gate capacitance beyond the estimate, 20 times the estimated gate
 route. Use this margin when you judge a change of the gate routing or of the gate coil's own
 capacitance.
 

@@ -385,15 +385,16 @@ records below were made on the redrawn core.
        resonance by about 27 MHz.
      - moderate
      - Estimated loads on every net that leaves the core and on the internal nets of each
-       schematic block, each with its estimate. The worst S11 reaches -7 dB with 0.36 pF more on
-       each gate in linearity mode and 0.64 pF in gain mode, at ss_hot.
+       schematic block, each with its estimate. After the redraw the MIMs were cut to 26.8 um square against the
+       added gate wiring. The worst S11 reaches -7 dB with 0.40 pF more on each gate in
+       linearity mode and 0.64 pF in gain mode, at ss_hot.
      - ``make match-margin`` (``runs/match_margin.txt``).
    * - E9
      - No bench measured the OTA's inner mirror loop, which had oscillated near 16 MHz in an
        earlier cut.
      - moderate
-     - A loop-gain bench broken at the mirror follower's gate inside the whole IP. It keeps 68 to
-       69 degrees at every corner with the 12 um MIM.
+     - A loop-gain bench broken at the mirror follower's gate inside the whole IP. It keeps 66 to
+       70 degrees at every corner with the 12 um MIM.
      - ``mirror_loop`` at every corner in ``make blocks`` (``runs/blocks.txt``).
    * - E10
      - The input pair's null in the ladder and mismatch records was taken along the whole circuit,

@@ -157,7 +157,7 @@ devices by name, so their open-loop part runs on the schematic.
 | `vdd`, `vss` | supply | 1.71 to 1.89 V, -40 to 85 C |
 
 The gate feed charges the coupling capacitors through about 36 kOhm in common mode, so with 1 nF
-the RF gates settle within 1 mV in 137 us at tt and 161 us at ss_hot after a switch to linearity
+the RF gates settle within 1 mV in 139 us at tt and 165 us at ss_hot after a switch to linearity
 mode (`make gate-settling`), and in about a tenth of that with 100 pF.
 
 ## Layout of the repository
