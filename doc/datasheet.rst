@@ -95,7 +95,7 @@ Using the IP
 
 You select the mode before or after power-up. In gain mode the input devices carry 3.0 mA each
 and the gain and noise figure are at their best. In linearity mode the servo settles within
-8 us of a dead supply at the worst corner (``function``), and within about 7 us of a switch from
+6.1 us of a dead supply at the worst corner (``function``), and within about 7 us of a switch from
 gain mode (``start_after_mode_switch``). The servo has no trim and no digital control, and nothing
 has to be calibrated.
 
@@ -135,28 +135,28 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 15.89 dB
-     - 17.53 dB
-     - 18.14 dB
+     - 16.44 dB
+     - 17.49 dB
+     - 18.02 dB
      - ``make signoff``, ``ac_gain``, extracted
    * - Noise figure at 900 MHz
-     - 2.32 dB
-     - 3.09 dB
-     - 4.07 dB
+     - 2.15 dB
+     - 3.02 dB
+     - 4.06 dB
      - ``make signoff``, ``noise``, extracted
    * - Worst S11, 860 to 960 MHz
-     - -16.40 dB
-     - -16.40 dB
-     - -12.34 dB
+     - -18.33 dB
+     - -18.33 dB
+     - -11.52 dB
      - ``make signoff``, ``ac_gain``, extracted
    * - IIP3, two tones at 895 and 905 MHz
      -
-     - -1.65 dBm
+     - -1.55 dBm
      -
      - ``make signoff``, ``model`` bench, two-tone part, extracted, tt only
    * - IIP3 from the model
      -
-     - -1.26 dBm
+     - -1.14 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - Input 1 dB compression point, one tone at 900 MHz
@@ -180,19 +180,19 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 14.19 dB
-     - 16.08 dB
-     - 16.49 dB
+     - 14.83 dB
+     - 16.11 dB
+     - 16.76 dB
      - ``make signoff``, ``ac_linear``, extracted
    * - Worst S11, 860 to 960 MHz
-     - -16.29 dB
-     - -14.32 dB
-     - -10.03 dB
+     - -16.28 dB
+     - -16.28 dB
+     - -10.65 dB
      - ``make signoff``, ``ac_linear``, extracted
    * - IIP3, two tones at 895 and 905 MHz
-     - -1.47 dBm
-     - -0.39 dBm
-     - 0.84 dBm
+     - -1.31 dBm
+     - -0.49 dBm
+     - -0.03 dBm
      - ``make signoff``, ``iip3_linear``, extracted
    * - IIP3 from the model
      -
@@ -200,7 +200,7 @@ amplifier.
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - IIP3 of the worst of 30 mismatch samples, model
-     - -0.73 dBm
+     - -1.01 dBm
      -
      -
      - ``make signoff``, ``mismatch``, model on each sample's extracted sweeps, tt
@@ -236,23 +236,23 @@ amplifier.
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - Supply power
      -
-     - 18.75 mW
+     - 19.07 mW
      -
      - ``make signoff``, ``power``, extracted, tt only
    * - Tone gain after a start from a dead supply
-     - 14.16 dB
-     - 16.01 dB
-     - 16.36 dB
+     - 14.79 dB
+     - 16.05 dB
+     - 16.64 dB
      - ``make signoff``, ``function``, extracted
    * - Servo start-up from a dead supply
-     - 0.63 us
-     - 3.71 us
-     - 7.76 us
+     - 0.68 us
+     - 3.51 us
+     - 6.06 us
      - ``make signoff``, ``function``, extracted
    * - Servo phase margin
-     - 76.4 deg
-     - 78.9 deg
-     - 85.1 deg
+     - 76.3 deg
+     - 78.3 deg
+     - 83.0 deg
      - ``make signoff``, ``servo_loop``, extracted
 
 Curves
@@ -267,10 +267,12 @@ Noise figure against frequency in gain mode (``make plots`` from ``make signoff`
 
 .. image:: plot_nf.png
 
-Output tone and IM3 against input power in linearity mode at tt (``make pin-sweep``, extracted).
+Output tone and IM3 against input power in linearity mode at tt (``make pin-sweep``, extracted,
+run on the core as it was first drawn and not yet on the present one).
 The IM3 slope stays within 0.1 of 3 dB/dB up to -25 dBm a tone and leaves it above -20 dBm. The
 sweep's waveforms put the current that the 1 pF load draws near the followers' 1.75 mA sinks
-there, the likely cause, which no run of its own has tested:
+there, and the two tones read at the core's drains and at the outputs (``make compression``, in
+"Large signals" below) show the outputs' IM3 rising far faster than the drains':
 
 .. image:: plot_two_tone.png
 
@@ -463,7 +465,9 @@ Linearity against gate bias
 
 The curve below shows the two-tone IIP3 on transistors (``make bias-sweep``) and the model's IIP3
 (``make model-bias``) with vg forced open loop from 100 mV below to 50 mV above the servo's point,
-at tt and at ss_hot, the worst corner for linearity-mode IIP3. Both use the extracted core.
+at tt and at ss_hot, the worst corner for linearity-mode IIP3. Both use the extracted core as it
+was first drawn, before the redraw into identical units, and neither has been run on the present
+core.
 
 .. image:: plot_gate_bias.png
 
@@ -513,13 +517,13 @@ prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same
      - Two-tone on transistors
      - Model minus transistors
    * - Gain mode
-     - -1.26 dBm
-     - -1.65 dBm
-     - +0.39 dB
+     - -1.14 dBm
+     - -1.55 dBm
+     - +0.41 dB
    * - Linearity mode
      - -0.18 dBm
-     - -0.39 dBm
-     - +0.20 dB
+     - -0.49 dBm
+     - +0.31 dB
 
 Over the 30 mismatch samples at tt (``make mismatch``, ``runs/mismatch.txt``), the model's IIP3
 lies between -0.73 and +1.30 dBm, and the two-tone IIP3 on transistors between -1.10 and
