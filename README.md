@@ -34,7 +34,7 @@ over process and temperature, about 110 mV below the null.
 ## Results
 
 Every figure below comes from the run `make signoff` (`signoff run signoff/cisna.toml`) of
-2026-12-25. The core `lna_core` is simulated as Magic extracted it from `layout/lna_core.tcl`,
+2026-12-26. The core `lna_core` is simulated as Magic extracted it from `layout/lna_core.tcl`,
 with capacitance, and the other blocks (bias, mode switch, ladder, OTA, followers, coils) are
 simulated from their schematics. signoff labels such a row "met on the schematic", because not
 every block of the bench is drawn. The corners are the specification's five and `ss_cold_low_rc`
@@ -45,38 +45,41 @@ electrical table for both modes and its curves.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain mode, gain at 900 MHz | at least 11 dB | 17.53 dB | 15.89 dB (ff_hot) | met, core extracted |
-| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.09 dB | 4.07 dB (ss_hot) | met, core extracted |
-| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.40 dB | -12.34 dB (ss_hot) | met, core extracted |
-| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -14.32 dB | -10.03 dB (ss_hot) | met, core extracted |
-| Linearity mode, gain at 900 MHz | at least 5 dB | 16.08 dB | 14.19 dB (ff_hot) | met, core extracted |
-| Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.39 dBm | -1.47 dBm (ss_hot) | met, core extracted |
-| Linearity mode, IIP3 of the worst of 30 mismatch samples | at least -8 dBm | -0.73 dBm (seed 21) | tt only | met, model on the extracted core |
+| Gain mode, gain at 900 MHz | at least 11 dB | 17.49 dB | 16.44 dB (ss_cold_low_rc) | met, core extracted |
+| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.02 dB | 4.06 dB (ss_hot) | met, core extracted |
+| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -18.33 dB | -11.52 dB (ff_cold) | met, core extracted |
+| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.28 dB | -10.65 dB (ss_hot) | met, core extracted |
+| Linearity mode, gain at 900 MHz | at least 5 dB | 16.11 dB | 14.83 dB (ss_cold_low_rc) | met, core extracted |
+| Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.49 dBm | -1.31 dBm (ss_hot) | met, core extracted |
+| Linearity mode, IIP3 of the worst of 30 mismatch samples | at least -8 dBm | -1.01 dBm (seed 12) | tt only | met, model on the extracted core |
 | Power, gain mode | at most 24 mW | 19.27 mW | tt only | met, core extracted |
-| Power, linearity mode | at most 24 mW | 18.75 mW | tt only | met, core extracted |
-| Model IIP3 minus two-tone IIP3, gain mode | within 3 dB | +0.39 dB | tt only | met, model and transistors on the extracted core |
-| Model IIP3 minus two-tone IIP3, linearity mode | within 3 dB | +0.20 dB | tt only | met, model and transistors on the extracted core |
-| Whole IP from a dead supply, tone gain | at least 5 dB | 16.01 dB | 14.16 dB (ff_hot) | met, core extracted |
-| Servo start-up time | at most 20 us | 3.71 us | 7.76 us (ff_hot) | met, core extracted |
-| Servo phase margin | at least 45 deg | 78.9 deg | 76.4 deg (ss_cold) | met, core extracted |
-| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | -0.39 dBm | | met, core extracted |
-| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.09 dB | | met, core extracted |
+| Power, linearity mode | at most 24 mW | 19.07 mW | tt only | met, core extracted |
+| Model IIP3 minus two-tone IIP3, gain mode | within 3 dB | +0.41 dB | tt only | met, model and transistors on the extracted core |
+| Model IIP3 minus two-tone IIP3, linearity mode | within 3 dB | +0.31 dB | tt only | met, model and transistors on the extracted core |
+| Whole IP from a dead supply, tone gain | at least 5 dB | 16.05 dB | 14.79 dB (ss_cold_low_rc) | met, core extracted |
+| Servo start-up time | at most 20 us | 3.51 us | 6.06 us (ss_cold_low_rc) | met, core extracted |
+| Servo phase margin | at least 45 deg | 78.3 deg | 76.3 deg (ss_cold) | met, core extracted |
+| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | -0.49 dBm | | met, core extracted |
+| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.02 dB | | met, core extracted |
 
 The configuration adds four rows of its own, for servo cases that the specification does not name.
 They come from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Servo settling, vg released from the upper rail | at most 20 us | 12.4 us | 16.8 us (ff_hot) | met, core extracted |
-| Servo settling, vg released from the lower rail | at most 20 us | 4.1 us | 10.9 us (ff_hot) | met, core extracted |
-| Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.9 us | 12.1 us (ff_hot) | met, core extracted |
-| Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 57.6 mV | 57.6 to 86.4 mV | met, core extracted |
+| Servo settling, vg released from the upper rail | at most 20 us | 12.3 us | 14.6 us (ff_hot) | met, core extracted |
+| Servo settling, vg released from the lower rail | at most 20 us | 3.7 us | 7.4 us (ff_hot) | met, core extracted |
+| Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.5 us | 11.6 us (ss_cold_low_rc) | met, core extracted |
+| Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 58.2 mV | 47.4 to 66.3 mV | met, core extracted |
 
 The drawn core has a sign-off of its own, `signoff run signoff/lna_core.toml` in the same run. It
-ends in SIGNOFF PASS. Magic and KLayout find no DRC error, netgen matches 44 devices and 16 ports,
-the core covers 7868 um2, and the planted gate strap on a wrong tap fails LVS. Its row, the gate
-bias at which the replica sums balance with the taps driven at 75 mV steps, reads 0.765 to
-0.862 V over the five corners against the project's own bounds of 0.70 to 0.93 V.
+ends in SIGNOFF PASS. Magic and KLayout find no DRC error, netgen matches 66 devices and 16 ports,
+the core covers 14753 um2, and the planted gate strap on a wrong tap fails LVS. Its row, the gate
+bias at which the replica sums balance with the taps driven at 80 mV steps, reads 0.783 to
+0.889 V over the five corners on the extracted core (0.785 to 0.882 V on the schematic) against
+the project's own bounds of 0.70 to 0.93 V. The core is one row of 32 identical units of four 2.5 um fingers, the input pair's 24
+and the eight replicas, in common centroid, with the loads interleaved above them and met4 buses
+fed at the centre (see the datasheet's layout section).
 
 The sign-off also applies two planted circuit faults to a copy. With the OTA's inputs swapped,
 the linearity-mode power row fails. With the followers' reference diode ten times too wide, the
