@@ -36,8 +36,9 @@ cgate_addp xdut.xbody.gp 0 {added_gate_load}
 cgate_addn xdut.xbody.gn 0 {added_gate_load}
 
 * Servo start inside the clamp window, replica sums near the null
-* Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution.
-.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5
+* Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution,
+* and without the one on vg_mirror the crossing ff_cold_high_rc found none.
+.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5 v(xdut.xbody.vg_mirror)=0.85
 
 .control
 set wr_singlescale

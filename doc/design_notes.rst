@@ -410,3 +410,11 @@ Servo point above vg_mirror at one mismatch seed
   The open-loop null still lies 47 to 66 mV below vg_mirror over the six corners
   (``servo_window``).
 
+No DC solution for the linearity-mode AC bench at one crossing
+  After the MIM and ladder changes, ``make crossings`` found no operating point for ``ac_linear``
+  at ff, -40 C with passives high (``ff_cold_high_rc``). Every stepping method failed and ngspice
+  fell back to a transient operating point, which the servo check rejects, although that point
+  was a good one (vg 0.823 V, ``sb - sa`` 0.07 mV). The loop-gain bench converged there. A guess
+  of 0.85 V on vg_mirror beside those on vg, ``sa`` and ``sb`` lets ``ac_linear`` converge at the
+  six corners and the five crossings, with the same figures as before where it converged.
+
