@@ -452,13 +452,12 @@ The picture is made by ``make layout-png``:
 .. image:: lna_core_layout.png
 
 The sign-off extracts capacitance only. ``make parasitics`` extracts the core once more with wire
-and gate resistance (``runs/parasitics.txt``). At tt the replicas' balance then moves by -6.6 mV,
+and gate resistance (``runs/parasitics.txt``). At tt the replicas' balance then moves by -6.8 mV,
 but the input pair's own null moves by -7.4 mV with it, so the servo's offset from the pair
-changes by 0.8 mV. The noise figure rises by 0.59 dB at tt and 0.69 dB at ss_hot, to 5.12 dB
-there, which is above the specification's 5 dB. Most of it is the input gates' resistance, which
-that extraction lumps finger by finger and so overstates by about 0.14 dB (a hand estimate). Treat
-the worst-corner noise figure as the sign-off's figure plus up to 0.7 dB until the gate wiring is
-improved.
+changes by 0.6 mV. The noise figure rises by 0.54 dB at tt and 0.64 dB at ss_hot, to 4.69 dB
+there. Most of it is the input gates' resistance, which that extraction lumps finger by finger
+and so overstates by about 0.14 dB (a hand estimate). Treat the worst-corner noise figure as the
+sign-off's figure plus up to 0.65 dB until the gate wiring is improved.
 
 Linearity against gate bias
 ---------------------------

@@ -377,12 +377,15 @@ Wire and gate resistance that the sign-off does not see
      and the source networks at 0.02 each.
   3. The same core with narrower gate straps and a vss line between the gate buses, with the
      wire loads and the 2.5 um bias reference: -6.56 mV, +0.59 dB at tt and +0.69 dB at ss_hot,
-     where the NF reads 5.12 dB with resistance against the specification's 5 dB
-     (``runs/parasitics.txt``).
+     where the NF read 5.12 dB with resistance against the specification's 5 dB.
+
+  The MIMs were then cut to 26.8 um square (below), and the record of the final core reads
+  -6.79 mV, +0.54 dB at tt and +0.64 dB at ss_hot, where the NF is 4.69 dB with resistance
+  (``runs/parasitics.txt``).
 
   The null moves with the input pair. In the same run the pair's own gm3 null at fixed VDS moves
   by -7.4 mV, so the replicas' balance stays 8.65 mV (capacitance only) and 9.48 mV (with
-  resistance) above it, a change of 0.83 mV. An operating point of the resistance netlist at the
+  resistance) above it, a change of 0.83 mV (0.61 mV on the final core). An operating point of the resistance netlist at the
   null puts the +3d unit's source terminals 6.7 to 14 mV above vss, behind 138 Ohm resistors of
   the extracted diffusion and contact network, and every unit, input or replica, has the same
   network. The noise is mostly gate resistance. The extraction joins each finger's gate to the two

@@ -404,3 +404,9 @@ records below were made on the redrawn core.
        and sweeps the gate again in the same run. The whole-circuit figure is kept under its own
        name.
      - ``make ladder`` and ``make mismatch`` (``servo_above_device_null_mv``).
+
+The redrawn core does not yet reach the aims that the resistance record was given for E3 to E5.
+At tt the replicas' balance moves by -6.8 mV against 3 mV, while the input pair's own null moves
+with it and the servo's offset from the pair changes by 0.6 mV. The noise figure rises by 0.54 dB
+at tt and 0.64 dB at ss_hot against 0.15 dB, mostly through the input gates' resistance. Both
+stay in ``signoff/pending``, and the design notes give the three attempts and their analysis.
