@@ -205,7 +205,7 @@ amplifier.
      -
      - ``make signoff``, ``mismatch``, model on each sample's extracted sweeps, tt
    * - IIP3 of the worst of 30 mismatch samples, two-tone
-     - -1.10 dBm
+     - -1.45 dBm
      -
      -
      - ``make mismatch``, extracted, tt
@@ -480,8 +480,8 @@ tones again. That term has the sign of a negative gm3, so the input device alone
 where gm3 is positive enough to cancel it, about 40 mV below the servo's point at tt (the dotted
 curve).
 The followers add an IM3 of their own whose phase moves the whole amplifier's peak another 10 to
-20 mV lower. Because the peak is narrow and the servo's point spreads with mismatch (13.6 mV
-sigma of vg over 30 samples), a servo aimed at the peak would gain a few dB, not the full 7 dB.
+20 mV lower. Because the peak is narrow and the servo's point spreads with mismatch (14.7 mV
+sigma of vg over 30 samples on the present core), a servo aimed at the peak would gain a few dB, not the full 7 dB.
 
 The model
 ---------
@@ -525,9 +525,9 @@ prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same
      - +0.31 dB
 
 Over the 30 mismatch samples at tt (``make mismatch``, ``runs/mismatch.txt``), the model's IIP3
-lies between -0.73 and +1.30 dBm, and the two-tone IIP3 on transistors between -1.10 and
-+1.79 dBm. Seed by seed, the model minus the transistors lies between -0.49 and +0.38 dB, and
-both put the worst sample at seed 21.
+lies between -1.01 and +0.45 dBm, and the two-tone IIP3 on transistors between -1.45 and
++0.35 dBm. Seed by seed, the model minus the transistors lies between +0.09 and +0.45 dB, and
+both put the worst sample at seed 12.
 
 The model leaves out the nonlinearity of the capacitances, of the cascodes and of the loads, and
 the input device's body-voltage swing through the source coil. It is a weak-nonlinearity model,
