@@ -112,7 +112,9 @@ before the core was redrawn into identical units and have not been run again.
   limit.
 - Match margin (`runs/match_margin.txt`, extracted, 2026-12-26): the worst S11 reaches -7 dB with
   0.40 pF added on each gate node in linearity mode and 0.64 pF in gain mode.
-CROSSINGS_BULLET
+- Crossings (`runs/crossings.txt`, 2026-12-26): at the five further crossings every block bench
+  works and every row that they show is met. The worst noise figure there is 3.95 dB and the worst
+  linearity-mode S11 is -10.97 dB, both at ss, 85 C, 1.89 V with passives high.
 - Gate bias (`runs/bias_sweep.txt`, `runs/model_bias.txt`, first drawn core): with vg forced open
   loop, the two-tone IIP3 peaks about 50 mV below the servo's point, at +6.6 dBm at tt and ss_hot,
   and the model puts the peak 50 to 60 mV below it. The datasheet explains why.
