@@ -138,7 +138,10 @@ everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
 `signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). Start it in
-the background, because the extracted two-tone runs take about 4 CPU minutes each:
+the background, because the extracted two-tone runs take about 4 CPU minutes each. On 8 cores
+`.ci/run` took 28 minutes and 189 CPU minutes on 2026-12-26, so a 2-core machine needs about
+95 minutes. The redrawn core's larger extracted netlist made every transient slower, and the
+CPU time is above the 150 minutes aimed at:
 
     make signoff
 
