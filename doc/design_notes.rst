@@ -421,3 +421,14 @@ No DC solution for the linearity-mode AC bench at one crossing
   of 0.85 V on vg_mirror beside those on vg, ``sa`` and ``sb`` lets ``ac_linear`` converge at the
   six corners and the five crossings, with the same figures as before where it converged.
 
+Noise summary of the resistance extraction took minutes to read
+  The noise-contributor post script found each device's total by comparing every noise vector
+  with every other, and the resistance extraction gives about 20,000 of them, so one reading ran
+  for over six minutes. It now checks each name's own prefixes against the set of names, which
+  gives the same totals in under a second.
+
+Parasitics record stopped on a row that the resistance run is meant to show missed
+  The first ``make parasitics`` treated ``signoff sim``'s exit status as a failed run, and
+  ``signoff sim`` exits 1 whenever a row misses its limit, as the noise row did with resistance
+  extracted. The record now fails only when a figure that its table needs is missing.
+
