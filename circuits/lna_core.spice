@@ -42,11 +42,11 @@ xm2a dp vcas m1a_d vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.0
 xm2b dn vcas m1b_d vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * Gate-source capacitors
-* 26.8 um square brings Ct near 1.65 pF with Cgs and the drawn gate wiring, resonant
+* 26.5 um square brings Ct near 1.65 pF with Cgs and the drawn gate wiring, resonant
 * at 900 MHz with 16 nH and 3.2 nH. The input device's noise grows with Ct squared,
 * and 33 um square put the noise figure at 5 dB at ss_hot.
-xcexa gp sp sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
-xcexb gn sn sky130_fd_pr__cap_mim_m3_1 w=26.8 l=26.8
+xcexa gp sp sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xcexb gn sn sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 * Loads
 * Two 360 Ohm segments in parallel make 180 Ohm and keep dp near 1.06 V at ss_cold

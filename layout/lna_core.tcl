@@ -9,7 +9,7 @@ set unit_active 4
 set cascode_finger 5
 set cascode_half 8
 set clamp_fingers 60
-set mim_side 26.8
+set mim_side 26.5
 set load_length 5.05
 set replica_load_length 9.2
 
@@ -123,7 +123,7 @@ proc measure {cell {nf 0} {length 0}} {
     set outline [box values]
     units internal
     set geometry [dict create]
-    foreach layer {li m3 nfet nfetlvt ndiff xhrpoly} {
+    foreach layer {li m3 capm nfet nfetlvt ndiff xhrpoly} {
         dict set geometry $layer [extent $layer {*}$outline]
     }
 
@@ -203,6 +203,32 @@ proc clear_x {target width blocked} {
     error "no clear strap position near $target"
 }
 
+# Spans between x1 and x2 where a metal3 strap of a net from y1 to y2 keeps
+# a spacing from every strap of another net
+proc free_spans {net x1 x2 y1 y2 spacing} {
+    global straps
+    set blocked {}
+    foreach item $straps {
+        lassign $item other left right low high
+        if {$other eq $net || $high + $spacing <= $y1 || $low - $spacing >= $y2} continue
+        lappend blocked [list [expr {$left - $spacing}] [expr {$right + $spacing}]]
+    }
+    set spans {}
+    set start $x1
+    foreach span [lsort -real -index 0 $blocked] {
+        lassign $span left right
+        if {$left > $start} {
+            lappend spans $start [expr {min($left, $x2)}]
+        }
+        set start [expr {max($start, $right)}]
+        if {$start >= $x2} break
+    }
+    if {$start < $x2} {
+        lappend spans $start $x2
+    }
+    return $spans
+}
+
 # Buses
 # Each bus runs as far as its straps reach, with its port at the row's centre.
 proc bus {net layer width current low} {
@@ -212,11 +238,14 @@ proc bus {net layer width current low} {
 
 # A metal3 strap from a point on a device down or up to the bus of a net
 proc strap {x width from net {tap 1}} {
-    global bus reach taps
+    global bus reach taps straps
     lassign $bus($net) layer low high
     set left [expr {$x - $width / 2.0}]
     set right [expr {$x + $width / 2.0}]
-    draw m3 $left $from $right [expr {$from < $low ? $high : $low}]
+    set end [expr {$from < $low ? $high : $low}]
+    draw m3 $left $from $right $end
+    set pad [expr {max($width, 0.5) / 2.0}]
+    lappend straps [list $net [expr {$x - $pad}] [expr {$x + $pad}] [expr {min($from, $end)}] [expr {max($from, $end)}]]
 
     # Narrow straps widen to a via pad on the bus
     if {$width < 0.5} {
@@ -257,8 +286,8 @@ proc unit {name x y gate source drain {tap 1}} {
     set s [lmap value $stripes {expr {$x + $value}}]
 
     # Gate heads
-    # The gate strap rises over the middle gate, well clear of the source strap.
-    set gate_x [lindex $g [expr {$nf / 2}]]
+    # The gate strap rises over the middle stripe, clear of both source straps.
+    set gate_x [lindex $s [expr {$nf / 2}]]
     set vias {}
     foreach side {1 -1} {
         set row_y [expr {$y + $side * ($half_width + $pad_offset)}]
@@ -290,7 +319,7 @@ proc unit {name x y gate source drain {tap 1}} {
         via_stack $gate_x $via_y 1 3
         lappend vias $via_y
     }
-    draw m3 [expr {$gate_x - 0.15}] [lindex $vias 1] [expr {$gate_x + 0.15}] [lindex $vias 0]
+    draw m3 [expr {$gate_x - 0.25}] [lindex $vias 1] [expr {$gate_x + 0.25}] [lindex $vias 0]
 
     # Dummy gates to their outer stripes
     foreach k [list 0 [expr {$nf - 1}]] outer [list 0 $nf] {
@@ -340,9 +369,12 @@ proc unit {name x y gate source drain {tap 1}} {
     }
 
     # Straps
-    strap $gate_x 0.3 [lindex $vias 1] $gate 0
+    # A second source strap on the last source stripe halves the unit's share
+    # of the source wiring.
+    strap $gate_x 0.5 [lindex $vias 1] $gate 0
     bar_strap $source_x 0.6 $lower $source $tap
     if {$source ne $drain} {
+        bar_strap [lindex $s end-1] 0.6 $lower $source 0
         return [list $drain_x $upper]
     }
     return {}
@@ -442,14 +474,12 @@ foreach {name tap sum fingers} $replicas {
 
 # Channel below the row
 # Metal4 buses, with the tap lines on metal2 under the vss bus. Widths are
-# set for about 1 mA per um, also on the thick metals.
+# set for about 1 mA per um, also on the thick metals. The source buses lie
+# next to the capacitors, whose input current they take over the shortest path.
 set y [expr {$ring_bottom - 0.5}]
 # 2.4 mA of replica sources at the null, and room for the four tap lines below
 bus vss m4 4.0 2.4 [expr {$y - 4.0}]
-set y [expr {$y - 4.6}]
-# 3.0 mA of gain-mode source current
-bus sp m4 3.0 3.0 [expr {$y - 3.0}]
-set y [expr {$y - 5.0}]
+set y [expr {$y - 6.0}]
 # No DC, and 2 um keeps the gate wiring near 0.1 Ohm without loading the input
 bus gp m4 2.0 0 [expr {$y - 2.0}]
 set y [expr {$y - 4.0}]
@@ -457,8 +487,12 @@ set shield [list [expr {$y - 1.0}] $y]
 set y [expr {$y - 3.0}]
 bus gn m4 2.0 0 [expr {$y - 2.0}]
 set y [expr {$y - 4.0}]
-bus sn m4 3.0 3.0 [expr {$y - 3.0}]
-set channel_bottom [expr {$y - 3.0}]
+# 3.0 mA of gain-mode source current and the capacitor's input current;
+# 5 um keeps the run from the port to the capacitor near 0.1 Ohm
+bus sn m4 5.0 3.0 [expr {$y - 5.0}]
+set y [expr {$y - 7.0}]
+bus sp m4 5.0 3.0 [expr {$y - 5.0}]
+set channel_bottom [expr {$y - 5.0}]
 # Gates only. The tap lines run the whole row, so every gate strap of either
 # side crosses each of them once.
 set tap_y [expr {[lindex $bus(vss) 1] + 0.1}]
@@ -676,32 +710,67 @@ foreach side {-1 1} suffix {a b} sum {sa sb} {
 }
 
 # Gate-source capacitors
-# The gate plate is reached on metal4 from a metal3 strap that passes under
-# the other buses, and the source plate by a metal3 strap into the bottom plate.
-set blocked_below {}
-set mim_straps {}
-foreach x $unit_x kind $row {
-    if {$kind eq "d"} continue
-    set source_x [expr {$x + [lindex [dict get $unit_geometry stripes] 1]}]
-    set gate_x [expr {$x + [lindex [dict get $unit_geometry gates] [expr {[dict get $unit_geometry nf] / 2}]]}]
-    lappend blocked_below [expr {$source_x - 0.3}] [expr {$source_x + 0.3}] [expr {$gate_x - 0.25}] [expr {$gate_x + 0.25}]
-}
-
+# The input current flows through the capacitor, so its feeds take every
+# free width. The gate port sits on a metal4 collar over the top plate, and
+# metal3 straps rise from the collar to the gate bus through via3 arrays. The
+# bottom plate's straps rise past the collar into the source bus.
 lassign [dict get $mim_geometry m3] mim_left mim_bottom mim_right mim_top
-set landing [expr {$channel_bottom - 0.6}]
-set plate_top [expr {$landing - 0.46 - 1.6}]
+lassign [dict get $mim_geometry capm] plate_left plate_bottom plate_right plate_top_edge
+# Unrelated metal3 keeps 1.34 um from the capacitor and 0.4 um from wide metal3.
+set collar_top [expr {$channel_bottom - 0.6}]
+set plate_top [expr {$collar_top - 2.6}]
+set wide_spacing 0.45
 set mim_y [expr {$plate_top - $mim_top}]
+set mim_straps {}
 foreach side {-1 1} suffix {a b} gate {gp gn} source {sp sn} {
     set x [expr {$side * ($mim_side / 2.0 + 2.0)}]
     put $mim_cell xcex$suffix $x $mim_y
-    set gate_x [clear_x [expr {$x - $side * 7.0}] 1.2 $blocked_below]
-    lappend mim_straps [expr {$gate_x - 0.6}] [expr {$gate_x + 0.6}]
-    strap $gate_x 1.2 [expr {$landing - 0.46}] $gate 0
-    via_area via3 [expr {$gate_x - 0.6}] [expr {$landing - 0.46}] [expr {$gate_x + 0.6}] $landing
-    draw m4 [expr {$gate_x - 0.6}] [expr {$plate_top - 1.0}] [expr {$gate_x + 0.6}] $landing
-    set source_x [clear_x [expr {$x + $side * 7.0}] 1.2 $blocked_below]
-    lappend mim_straps [expr {$source_x - 0.6}] [expr {$source_x + 0.6}]
-    strap $source_x 1.2 [expr {$plate_top - 0.5}] $source 0
+
+    # Collar over the top plate, with the gate port
+    set collar_left [expr {$x + $plate_left + 0.5}]
+    set collar_right [expr {$x + $plate_right - 0.5}]
+    draw m4 $collar_left [expr {$plate_top - 1.0}] $collar_right $collar_top
+    box values [on_grid [expr {$x - 0.2}]]um [on_grid [expr {$collar_top - 0.4}]]um [on_grid [expr {$x + 0.2}]]um [on_grid $collar_top]um
+    label $gate c m4
+    port make
+
+    # Gate straps, each at most 2.5 um, in the spans that the other nets leave
+    set strap_bottom [expr {$plate_top + 1.4}]
+    set gate_width 0
+    set gate_count 0
+    foreach {left right} [free_spans $gate $collar_left $collar_right $strap_bottom [lindex $bus($gate) 2] $wide_spacing] {
+        set width [expr {min(2.5, floor(($right - $left) / 0.01) * 0.01)}]
+        if {$width < 0.6} continue
+        set middle [on_grid [expr {($left + $right) / 2.0}]]
+        strap $middle $width $strap_bottom $gate 0
+        via_area via3 [expr {$middle - $width / 2.0}] $strap_bottom [expr {$middle + $width / 2.0}] $collar_top
+        lappend mim_straps [expr {$middle - $width / 2.0}] [expr {$middle + $width / 2.0}]
+        set gate_width [expr {$gate_width + $width}]
+        incr gate_count
+    }
+
+    # Bottom plate straps in what is left
+    set source_bottom [expr {$plate_top - 0.5}]
+    set source_width 0
+    set source_count 0
+    foreach {left right} [free_spans $source [expr {$x + $mim_left + 0.1}] [expr {$x + $mim_right - 0.1}] $source_bottom [lindex $bus($source) 2] $wide_spacing] {
+        set width [expr {floor(($right - $left) / 0.01) * 0.01}]
+        if {$width < 0.6} continue
+        set middle [on_grid [expr {($left + $right) / 2.0}]]
+        strap $middle $width $source_bottom $source 0
+        lappend mim_straps [expr {$middle - $width / 2.0}] [expr {$middle + $width / 2.0}]
+        set source_width [expr {$source_width + $width}]
+        incr source_count
+    }
+
+    # Hand estimate of each feed's straps, metal3 in parallel
+    foreach net [list $gate $source] count [list $gate_count $source_count] width [list $gate_width $source_width] bottom [list $strap_bottom $source_bottom] {
+        if {$count == 0} {
+            error "no room for a strap of $net to its capacitor"
+        }
+        set length [expr {[lindex $bus($net) 2] - $bottom}]
+        puts [format "feed %s %d %.2f %.1f %.3f" $net $count $width $length [expr {$thick_sheet * $length / $width}]]
+    }
 }
 
 set row_left [expr {[lindex $row_x 0] + $ring_left}]
@@ -749,9 +818,11 @@ foreach net [lsort [array names bus]] {
         set end [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.5}]
     }
     draw $layer $start $low $end $high
-    box values -0.2um [on_grid $low]um 0.2um [on_grid $high]um
-    label $net c $layer
-    port make
+    if {$net ni {gp gn}} {
+        box values -0.2um [on_grid $low]um 0.2um [on_grid $high]um
+        label $net c $layer
+        port make
+    }
 
     set sheet [expr {$layer eq "m4" ? $thick_sheet : $thin_sheet}]
     set drop 0

@@ -16,6 +16,8 @@ def main(argv):
     parser.add_argument("--out", required=True, type=Path, help="folder of the derived configuration")
     parser.add_argument("--config", default="signoff/cisna.toml", help="configuration to derive from")
     parser.add_argument("--parasitics", choices=("c", "rc"), help="extraction of the drawn core")
+    parser.add_argument("--patience", type=int, help="multiplier of every time-out, for the slower resistance netlist")
+    parser.add_argument("--deck", action="append", default=[], metavar="BENCH=PATH", help="another deck for a bench")
     parser.add_argument("extra", nargs="*", type=Path, help="TOML files of blocks to add (corners, rows with samples)")
     arguments = parser.parse_args(argv)
 
@@ -49,6 +51,23 @@ def main(argv):
             return 1
         line = drawn[0]
         config = config[: line.end()] + f'parasitics = "{arguments.parasitics}"\n' + config[line.end() :]
+
+    # Set the time-outs' multiplier after the include line
+    if arguments.patience:
+        if re.search(r"(?m)^patience = ", config) or not include:
+            print(f"derive_config: {config_path} already sets patience or has no include line", file=sys.stderr)
+            return 1
+        line = re.search(r'(?m)^include = "[^"]+"\n', config)
+        config = config[: line.end()] + f"patience = {arguments.patience}\n" + config[line.end() :]
+
+    # Point benches at other decks
+    for item in arguments.deck:
+        bench, _, deck = item.partition("=")
+        pattern = re.compile(rf'(?m)^(name = "{re.escape(bench)}"\ndeck = )"[^"]+"$')
+        if not deck or len(pattern.findall(config)) != 1:
+            print(f"derive_config: {config_path} has no single bench {bench!r} with a deck line, or {item!r} names no deck", file=sys.stderr)
+            return 1
+        config = pattern.sub(lambda match: f'{match.group(1)}"{deck}"', config)
 
     # Write the copy and check that everything parses
     config_out = arguments.out / Path(arguments.config).name

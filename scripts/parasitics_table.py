@@ -13,6 +13,7 @@ FIGURES = (
     ("lna_core_null", "replica_above_pair_mv", "tt", 1.0, "mV"),
     ("noise", "nf_db", "tt", 1.0, "dB"),
     ("noise", "nf_db", "ss_hot", 1.0, "dB"),
+    ("iip3_linear", "iip3_dbm", "tt", 1.0, "dB"),
 )
 GATES = ("gp", "gn")
 TAPS = ("t3p", "t1p", "t1n", "t3n")

@@ -32,12 +32,13 @@ def run(tmp_path, capacitance, resistance, netlist=NETLIST):
     return subprocess.run(command, capture_output=True, text=True)
 
 
-def log(null, nf_tt, nf_hot):
+def log(null, nf_tt, nf_hot, iip3=-0.5):
     return (
         f"lna_core_null tt: vg_null={null}, replica_above_pair_mv={null * 10}\n"
         f"row replica_null, met: {null} V\n"
         f"noise tt: nf_db={nf_tt}\n"
         f"noise ss_hot: nf_db={nf_hot}\n"
+        f"iip3_linear tt: vg_v=0.81, iip3_dbm={iip3}, im3_slope=3.01\n"
     )
 
 
@@ -53,6 +54,15 @@ def test_differences_are_resistance_minus_capacitance_in_millivolts(tmp_path):
     assert float(table[("lna_core_null.replica_above_pair_mv", "tt")][4]) == pytest.approx(-0.042, abs=1e-4)
     assert float(table[("noise.nf_db", "tt")][4]) == pytest.approx(0.1, abs=1e-3)
     assert float(table[("noise.nf_db", "ss_hot")][4]) == pytest.approx(-0.1, abs=1e-3)
+
+
+def test_iip3_difference_is_resistance_minus_capacitance(tmp_path):
+    print("checking the sign of the two-tone difference in both orders")
+    table = rows(run(tmp_path, log(0.8, 3, 4, iip3=-0.4), log(0.8, 3, 4, iip3=-0.9)))
+    assert float(table[("iip3_linear.iip3_dbm", "tt")][4]) == pytest.approx(-0.5, abs=1e-3)
+    (tmp_path / "swapped").mkdir()
+    table = rows(run(tmp_path / "swapped", log(0.8, 3, 4, iip3=-0.9), log(0.8, 3, 4, iip3=-0.4)))
+    assert float(table[("iip3_linear.iip3_dbm", "tt")][4]) == pytest.approx(0.5, abs=1e-3)
 
 
 def test_swapped_logs_swap_the_sign(tmp_path):
@@ -77,6 +87,14 @@ def test_missing_figure_fails(tmp_path):
     result = run(tmp_path, log(0.8, 3, 4), "lna_core_null tt: vg_null=0.8, replica_above_pair_mv=8\nnoise tt: nf_db=3\n")
     assert result.returncode != 0
     assert "ss_hot" in result.stderr
+
+
+def test_missing_two_tone_fails(tmp_path):
+    print("checking that a run without the two-tone figure fails")
+    without = "".join(line + "\n" for line in log(0.8, 3, 4).splitlines() if not line.startswith("iip3_linear"))
+    result = run(tmp_path, log(0.8, 3, 4), without)
+    assert result.returncode != 0
+    assert "iip3_linear.iip3_dbm" in result.stderr
 
 
 def test_garbled_figure_fails(tmp_path):
