@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import ac, compression, contributors, drains, function, loop, noise, post, power, servo, settling, twotone, window
+from measure import ac, compression, contributors, drains, function, loop, noise, post, power, servo, settling, stability, twotone, window
 
 # Each command: the figures of one bench, and whether it takes --servo
 COMMANDS = {
@@ -17,6 +17,7 @@ COMMANDS = {
     "power": (power.from_directory, False),
     "servo": (servo.check, False),
     "settling": (settling.from_directory, False),
+    "stability": (stability.from_directory, True),
     "twotone": (twotone.from_directory, True),
     "window": (window.from_directory, False),
 }

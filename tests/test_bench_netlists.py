@@ -31,3 +31,33 @@ def test_mirror_loop_bench_matches_top_level():
     assert ota in top
     assert "xota sb sa vg ib_ota en mirror follower_gate vdd vss servo_ota_open" in bench
     assert sorted(line for line in top if line != ota) == sorted(line for line in bench if not line.startswith("xota "))
+
+
+def element_lines(path):
+    """Every line of a deck but comments and blank lines, fields joined by one space."""
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        fields = line.split()
+        if fields and not line.startswith("*"):
+            lines.append(" ".join(fields))
+    return lines
+
+
+def test_stability_decks_differ_only_in_mode_and_servo_point():
+    print("stability_linear against stability_gain")
+    gain = element_lines("benches/stability_gain.sp")
+    linear = element_lines("benches/stability_linear.sp")
+    assert "vmode mode_drive 0 0" in gain
+    assert "vmode mode_drive 0 {vdd}" in linear
+    servo = [line for line in linear if line.startswith(".nodeset") or line.startswith("let ") or "servo_op.txt" in line]
+    assert len(servo) == 7
+    assert [line for line in linear if line not in servo] == [
+        "vmode mode_drive 0 {vdd}" if line == "vmode mode_drive 0 0" else line for line in gain
+    ]
+
+
+def test_stability_linear_starts_the_servo_as_the_gain_bench_does():
+    print("stability_linear guesses against ac_linear")
+    nodeset = [line for line in element_lines("benches/ac_linear.sp") if line.startswith(".nodeset")]
+    assert len(nodeset) == 1
+    assert nodeset[0] in element_lines("benches/stability_linear.sp")
