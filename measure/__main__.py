@@ -8,7 +8,7 @@ from measure import ac, compression, contributors, drains, function, loop, noise
 COMMANDS = {
     "ac": (ac.from_directory, True),
     "compression": (compression.from_directory, True),
-    "contributors": (contributors.from_directory, False),
+    "contributors": (contributors.from_directory, True),
     "drains": (drains.from_directory, True),
     "function": (function.from_directory, False),
     "loop": (loop.from_directory, True),

@@ -1,5 +1,6 @@
 # Noise contributors
 
+import math
 import re
 from pathlib import Path
 
@@ -7,6 +8,9 @@ from measure.common import BOLTZMANN, NOISE_KELVIN, SOURCE_OHM, MeasureError, fi
 
 LINE = re.compile(r"^(\S+) = (\S+)$")
 PREFIXES = ("onoise.", "onoise_r.")
+
+# Numbered unit of a schematic device, x and a name that ends in a letter, then the number
+UNIT = re.compile(r"^(x\w*[a-z_])(\d+)$")
 
 # Shares below this are summed into one remainder
 LEAST_SHARE = 0.01
@@ -66,8 +70,30 @@ def instance(name):
     return re.sub(r"\.x0\.r\w+$", "", path)
 
 
+def device_powers(densities):
+    """Output noise power of each device, from each instance's output noise density.
+
+    A schematic device drawn as repeated instances (xm1a1 to xm1a12, xrla1 and xrla2)
+    counts as one device, named without its number. A lone numbered instance keeps
+    its name, and so do the extraction's bare numbers (x78), which are unrelated devices.
+    """
+    stems = {}
+    for path in densities:
+        head, _, last = path.rpartition(".")
+        match = UNIT.match(last)
+        if match:
+            stem = f"{head}.{match.group(1)}" if head else match.group(1)
+            stems.setdefault(stem, []).append(path)
+    names = {path: stem for stem, paths in stems.items() if len(paths) > 1 for path in paths}
+    powers = {}
+    for path, density in densities.items():
+        key = names.get(path, path)
+        powers[key] = powers.get(key, 0.0) + density**2
+    return powers
+
+
 def shares(values, ohm=SOURCE_OHM):
-    """Noise factor F and each instance's share of F - 1, largest first.
+    """Noise factor F and each device's share of F - 1, largest first.
 
     The source resistors are silent, so the output noise is the devices' alone and
     each device's share of F - 1 is its part of the output noise power.
@@ -77,10 +103,11 @@ def shares(values, ohm=SOURCE_OHM):
     if inoise <= 0 or onoise <= 0:
         raise MeasureError("noise densities must be positive")
     excess = inoise**2 / (4.0 * BOLTZMANN * NOISE_KELVIN * ohm)
-    grouped = {}
+    densities = {}
     for name, density in device_totals(values).items():
         key = instance(name)
-        grouped[key] = grouped.get(key, 0.0) + density**2
+        densities[key] = math.hypot(densities.get(key, 0.0), density)
+    grouped = device_powers(densities)
     total = sum(grouped.values())
     if abs(total / onoise**2 - 1.0) > 0.01:
         raise MeasureError(f"device totals add up to {total / onoise**2:.4f} of the output noise, not 1")
@@ -91,7 +118,7 @@ def shares(values, ohm=SOURCE_OHM):
 def from_directory(directory):
     values = read_summary(Path(directory) / "contributors.txt")
     factor, ranked = shares(values)
-    note(f"contributors.txt: {len(ranked)} noisy instances")
+    note(f"contributors.txt: {len(ranked)} noisy devices")
     figures = {"noise_factor": factor}
     rest = 0.0
     for key, share in ranked:

@@ -92,3 +92,42 @@ def test_missing_input_density_fails(tmp_path):
     write(tmp_path, text)
     with pytest.raises(MeasureError, match="no inoise_spectrum"):
         contributors.from_directory(tmp_path)
+
+
+def unit_values(densities):
+    """A summary's values with one total per named instance and the output noise they make."""
+    values = {"inoise_spectrum": math.sqrt(0.5 * SOURCE)}
+    for name, density in densities.items():
+        values[name] = density
+        values[name + ".id"] = density
+    values["onoise_spectrum"] = math.sqrt(sum(density**2 for density in densities.values()))
+    return values
+
+
+def test_numbered_units_of_one_device_add_up():
+    unit = "onoise.m.xdut.xbody.xcore.xm1a{}.msky130_fd_pr__nfet_01v8"
+    values = unit_values({unit.format(1): 1e-9, unit.format(2): 2e-9, unit.format(12): 2e-9, RESISTOR: 4e-9})
+    factor, ranked = contributors.shares(values)
+    shares = dict(ranked)
+    print("three units of xm1a against one coil resistor")
+    assert set(shares) == {"xdut.xbody.xcore.xm1a", "xdut.xbody.xlgp.r1"}
+    assert shares["xdut.xbody.xcore.xm1a"] == pytest.approx(0.5 * 9 / 25)
+    assert shares["xdut.xbody.xlgp.r1"] == pytest.approx(0.5 * 16 / 25)
+
+
+@pytest.mark.parametrize("first, second", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_extracted_devices_stay_apart(first, second):
+    load = "onoise_r.xdut.xbody.xcore.x{}"
+    values = unit_values({load.format(70): first, load.format(71): second, RESISTOR: 2e-9})
+    factor, ranked = contributors.shares(values)
+    shares = dict(ranked)
+    print("extracted x70 and x71 against one coil resistor")
+    assert shares["xdut.xbody.xcore.x70"] == pytest.approx(0.5 * first**2 / 14e-18)
+    assert shares["xdut.xbody.xcore.x71"] == pytest.approx(0.5 * second**2 / 14e-18)
+    assert ranked[0][0] == ("xdut.xbody.xcore.x70" if first > second else "xdut.xbody.xcore.x71")
+
+
+def test_lone_numbered_unit_keeps_its_number():
+    values = unit_values({DEVICE: 1e-9, BODY: 1e-9, "onoise.m.xdut.xbody.xbias.xmn1.msky130_fd_pr__nfet_01v8": 1e-9})
+    factor, ranked = contributors.shares(values)
+    assert {name for name, _ in ranked} == {"xdut.xbody.xcore.xm1a", "xdut.xbody.xcore.xrla1", "xdut.xbody.xbias.xmn1"}

@@ -37,6 +37,25 @@ def noise_folder(directory):
     write_wrdata(directory / "noise.txt", "frequency", frequency, {"inoise_spectrum": np.full(3, 1.3e-9)})
 
 
+def contributors_folder(directory):
+    # Two units of one input device at 3 and 4 nV, a coil resistor at 2 nV, F - 1 of 0.6
+    source = 4 * 1.380649e-23 * 290 * 100
+    unit = "onoise.m.xdut.xbody.xcore.xm1a{}.msky130_fd_pr__nfet_01v8"
+    coil = "onoise_r.xdut.xbody.xlgp.r1"
+    lines = [
+        "frequency = 9.000000e+08",
+        f"inoise_spectrum = {np.sqrt(0.6 * source):.9e}",
+        f"onoise_spectrum = {np.sqrt(29) * 1e-9:.9e}",
+        f"{unit.format(1)} = 3e-09",
+        f"{unit.format(1)}.id = 3e-09",
+        f"{unit.format(2)} = 4e-09",
+        f"{unit.format(2)}.id = 4e-09",
+        f"{coil} = 2e-09",
+        f"{coil}_thermal = 2e-09",
+    ]
+    (directory / "contributors.txt").write_text("\n".join(lines) + "\n")
+
+
 def twotone_folder(directory):
     start = 1e-6
     for name, level in (("lo", -30.0), ("hi", -25.0)):
@@ -99,6 +118,7 @@ SCRIPTS = {
         {"level_dbm", "drain_gain_db", "drain_im3_dbc", "drain_iip3_dbm", "out_gain_db", "out_im3_dbc", "out_iip3_dbm"},
     ),
     "noise": (noise_folder, {"nf_db"}),
+    "contributors": (contributors_folder, {"noise_factor", "share_xcore_xm1a", "share_xlgp_r1", "share_rest"}),
     "twotone": (twotone_folder, {"iip3_dbm", "iip3_hi_dbm", "im3_slope", "im3_dbc"}),
     "function": (function_folder, {"settle_us", "gain_db"}),
     "power": (power_folder, {"gain_mode_mw", "linearity_mode_mw", "i_servo_ma"}),
@@ -148,6 +168,9 @@ def test_figures_carry_the_expected_values(tmp_path):
     assert values["function"]["gain_db"] == pytest.approx(20 * np.log10(2.0), abs=0.01)
     assert values["function"]["settle_us"] == pytest.approx(0.5 * np.log(0.3 / 5e-3), abs=0.01)
     assert values["power"]["gain_mode_mw"] == pytest.approx(18.2)
+    assert values["contributors"]["noise_factor"] == pytest.approx(1.6, rel=1e-6)
+    assert values["contributors"]["share_xcore_xm1a"] == pytest.approx(0.6 * 25 / 29, rel=1e-5)
+    assert values["contributors"]["share_xlgp_r1"] == pytest.approx(0.6 * 4 / 29, rel=1e-5)
     assert values["compression"]["gain_db"] == pytest.approx(20 * np.log10(3.0), abs=0.01)
     # Each tone of a cubic falls by 3 A^2 / A_iip3^2, with -20 dBm against +4 and 0 dBm
     assert values["drains"]["drain_gain_db"] == pytest.approx(20 * np.log10(3.0 * (1 - 3 * 10**-2.4)), abs=0.01)
@@ -203,7 +226,7 @@ def test_script_fails_without_signoff_dir():
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["ac", "compression", "drains", "noise", "twotone"])
+@pytest.mark.parametrize("name", ["ac", "compression", "contributors", "drains", "noise", "twotone"])
 def test_servo_option_adds_the_servo_check(tmp_path, name):
     SCRIPTS[name][0](tmp_path)
     assert run(name, tmp_path, "--servo").returncode != 0
