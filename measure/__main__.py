@@ -2,13 +2,13 @@
 
 import sys
 
-from measure import ac, compression, contributors, drains, function, loop, noise, post, power, servo, settling, twotone, window
+from measure import ac, compression, contributors, drains, function, loop, noise, post, power, servo, settling, stability, twotone, window
 
 # Each command: the figures of one bench, and whether it takes --servo
 COMMANDS = {
     "ac": (ac.from_directory, True),
     "compression": (compression.from_directory, True),
-    "contributors": (contributors.from_directory, False),
+    "contributors": (contributors.from_directory, True),
     "drains": (drains.from_directory, True),
     "function": (function.from_directory, False),
     "loop": (loop.from_directory, True),
@@ -17,6 +17,7 @@ COMMANDS = {
     "power": (power.from_directory, False),
     "servo": (servo.check, False),
     "settling": (settling.from_directory, False),
+    "stability": (stability.from_directory, True),
     "twotone": (twotone.from_directory, True),
     "window": (window.from_directory, False),
 }
