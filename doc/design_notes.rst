@@ -385,15 +385,37 @@ Wire and gate resistance that the sign-off does not see
 
   The null moves with the input pair. In the same run the pair's own gm3 null at fixed VDS moves
   by -7.4 mV, so the replicas' balance stays 8.65 mV (capacitance only) and 9.48 mV (with
-  resistance) above it, a change of 0.83 mV (0.61 mV on the final core). An operating point of the resistance netlist at the
-  null puts the +3d unit's source terminals 6.7 to 14 mV above vss, behind 138 Ohm resistors of
-  the extracted diffusion and contact network, and every unit, input or replica, has the same
-  network. The noise is mostly gate resistance. The extraction joins each finger's gate to the two
-  poly heads through single resistors (576 and 768 Ohm for one 2.5 um finger), while a finger
-  contacted at both ends has about a twelfth of its 800 Ohm for noise. By hand that overstates the
-  gate by about 3.9 Ohm a side, about 0.14 dB at tt, which still leaves the record over its aim.
-  Fingers of 1.25 um or a second row of contacts on each head would halve the gate's part, and
-  neither is drawn yet. Both aims stay in ``signoff/pending``.
+  resistance) above it, a change of 0.83 mV (0.61 mV on the final core). An operating point of
+  the resistance netlist at the null puts the +3d unit's source terminals 6.7 to 14 mV above vss,
+  behind 138 Ohm resistors of the extracted diffusion and contact network, and every unit, input
+  or replica, has the same network.
+
+  These notes first put the noise on the gate fingers. Nodal analysis of the resistance netlist
+  (``scripts/resistance_table.py``) showed that most of it lay in the MIM's feeds, which carry
+  most of the input current at 900 MHz: 2.7 to 3.0 Ohm from ``gp`` to the top plate, where the
+  gate bus landed through two via3 cuts and one 1.2 um strap, and 0.8 to 1.4 Ohm from ``sp`` to
+  the bottom plate through one long strap.
+
+  4. The capacitor feeds redrawn. The gate port sits on a metal4 collar over each top plate, and
+     metal3 straps rise from the collar to the gate bus with via3 arrays at both ends. The
+     source buses, now 5 um wide, lie next to the MIMs below the gate buses, and the bottom
+     plate reaches them through every width that the other nets leave. Each unit has a second
+     source strap and a 0.5 um gate strap. The table then reads 0.04 Ohm to each top plate,
+     0.10 and 0.20 Ohm to the bottom plates, 1.17 Ohm to the sources and 7.4 Ohm to the gates as
+     Magic lumps them (4.0 Ohm with each finger distributed). The record reads -6.4 mV for the
+     balance and +0.10 mV for the servo's offset from the pair, NF +0.22 dB at tt and +0.25 dB
+     at ss_hot in gain mode, and +0.27 and +0.30 dB in linearity mode, where the NF reaches
+     5.10 dB at ss_hot with resistance (``runs/parasitics.txt``).
+
+  What is left lies in the devices. With every resistor under 10 Ohm shorted, 0.90 of the
+  1.17 Ohm to the sources remains, which is the diffusion contacts (185 Ohm a cut in the kit's
+  extraction rules) that a 2.5 um stripe can hold. The gates as Magic lumps them hold 6.8 Ohm of
+  the 7.4 Ohm, all but about 0.3 Ohm, one poly contact and one finger a head. With each
+  finger's head resistors scaled to a distributed gate contacted at both ends, the gain-mode
+  penalty is +0.17 dB at tt and +0.20 dB at ss_hot, so Magic's lumped gate accounts for about
+  0.05 dB of it and the rest is real. Lowering either part needs another device drawing, with
+  fingers of 1.25 um or a unit that has room for a second contact row on each head and each
+  source stripe. Both aims stay in ``signoff/pending``.
 
 Input match and noise moved by the redrawn gate wiring
   The redrawn core put 156 fF of wiring on ``gp`` against 97 fF before, part of it to the source
@@ -431,4 +453,60 @@ Parasitics record stopped on a row that the resistance run is meant to show miss
   The first ``make parasitics`` treated ``signoff sim``'s exit status as a failed run, and
   ``signoff sim`` exits 1 whenever a row misses its limit, as the noise row did with resistance
   extracted. The record now fails only when a figure that its table needs is missing.
+
+
+Capacitor feeds, linearity-mode noise and stability
+----------------------------------------------------
+
+These failures were met while the MIM's feeds were redrawn, the noise was measured in linearity
+mode and the two-port stability was recorded. Figures come from ``signoff sim`` runs of the
+extracted core unless the schematic is named.
+
+No room for the old capacitor straps
+  The second source strap of each unit left no gap of 1.2 um between the unit straps, and the
+  layout script stopped with "no clear strap position". A capacitor strap only has to keep clear
+  of the unit straps that reach at least as deep as its own bus, so the script now records every
+  strap's net and span and gives each capacitor strap the widths that the other nets leave.
+
+Capacitor straps inside the MIM's spacing rules
+  The first wide straps failed ``capm.11`` and ``capm.2b_a`` (unrelated metal3 within 1.34 um of
+  the MIM and 1.2 um of its bottom plate) and ``met3.3c``/``met3.3d`` (0.4 um from metal3 wider
+  than 3 um). The gate straps now end 1.4 um above the bottom plate, and the capacitor straps keep
+  0.45 um from every other net.
+
+The new feeds detuned the input
+  The collar and the wide straps added about 30 fF from each gate to its own source and 8 to
+  12 fF to the other side's source, and the gain-mode NF on the capacitance-only extraction rose
+  from 3.02 to 3.09 dB at tt and from 4.06 to 4.15 dB at ss_hot. The gate straps are now at most
+  2.5 um wide, the two source buses stand 2 um apart, and the MIMs are 26.5 um square instead of
+  26.8 um, which gives 3.03 and 4.06 dB (``make parasitics``).
+
+Two-tone on the resistance netlist passed its time-out
+  ``iip3_linear`` on the resistance-and-capacitance netlist had not finished after the bench's
+  15 minutes. The configuration that ``make parasitics`` writes for those runs sets four times
+  the time-outs.
+
+Linearity-mode noise out of the followers' reach
+  The aim of 4.5 dB in linearity mode with wire resistance needs about 3.95 dB at ss_hot on the
+  capacitance-only extraction, against 4.80 dB. At ss_hot the input pair makes 1.11 of
+  F - 1 = 2.02, the loads 0.38, the gate coils 0.22 and the followers with their sinks 0.22
+  (contributors on the extracted core), and noise at the drains is referred to the input through
+  the core's transconductance alone. Three follower trials read 4.76 dB (sink 1.5 times), 4.73 dB
+  (follower twice as wide) and 4.71 dB (four times as wide, sinks at L = 1 um). None was kept,
+  because each also moves gain mode. One load segment a side instead of two lowered the NF on
+  the schematic from 4.39 to 3.90 dB at ss_hot but cut the IIP3 from -1.67 to -10.47 dBm.
+  The sink at 1.5 times did raise the IIP3 by 1.6 dB at tt and ss_hot (+1.11 and +0.28 dBm),
+  for 3.2 mW.
+
+Contributor record cut short after the redraw
+  The extracted core and the schematic name each input unit apart (``xm1a1`` to ``xm1a12``), so
+  the contributor post listed 24 input entries and signoff cut the printed line short. Numbered
+  instances of one device are now summed under the device's name.
+
+Common-mode stability dip with supply inductance
+  With 1 nH in the vdd feed and the vss return, common-mode mu falls from about 2.1 to 1.05 near
+  4.4 GHz (gain mode, ss_cold), where the supply inductance resonates with the on-chip
+  capacitance to vss. Differential mu does not move. The lowest mu' is 1.0001 at 30 GHz and about
+  1.008 at 10 MHz, because the input, a gate behind the 16 nH coil, is nearly lossless there, so
+  that margin depends on the coil model's series loss (``make stability``).
 

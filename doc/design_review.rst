@@ -405,8 +405,79 @@ records below were made on the redrawn core.
        name.
      - ``make ladder`` and ``make mismatch`` (``servo_above_device_null_mv``).
 
-The redrawn core does not yet reach the aims that the resistance record was given for E3 to E5.
-At tt the replicas' balance moves by -6.8 mV against 3 mV, while the input pair's own null moves
-with it and the servo's offset from the pair changes by 0.6 mV. The noise figure rises by 0.54 dB
-at tt and 0.64 dB at ss_hot against 0.15 dB, mostly through the input gates' resistance. Both
-stay in ``signoff/pending``, and the design notes give the three attempts and their analysis.
+The redrawn core did not reach the aims that the resistance record was given for E3 to E5. At
+tt the replicas' balance moved by -6.8 mV against 3 mV, while the input pair's own null moved
+with it and the servo's offset from the pair changed by 0.6 mV. The noise figure rose by 0.54 dB
+at tt and 0.64 dB at ss_hot against 0.15 dB. The next review found where those ohms lay (G1).
+
+
+Review of the redrawn core
+--------------------------
+
+The redrawn core was read with its layout script, extraction, resistance record, notes and
+datasheet. The resistance-and-capacitance netlist was taken apart by nodal analysis, with each
+finger's gate, each source terminal and each MIM plate as a node, and two cases outside the
+sign-off were run on the extracted core: the noise bench in linearity mode and the two-port
+stability of the whole IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - With wire resistance the NF rose by 0.54 dB at tt and 0.64 dB at ss_hot. The notes put it
+       on the gate fingers, but most of it lay in the MIM's feeds, which carry most of the input
+       current: 2.7 to 3.0 Ohm from the gate bus to the top plate through two via3 cuts and a
+       1.2 um strap, and 0.8 to 1.4 Ohm from the source bus to the bottom plate.
+     - serious
+     - The gate port sits on a metal4 collar over each top plate, and metal3 straps with via3
+       arrays rise from the collar to the gate bus. The source buses lie next to the MIMs, 5 um
+       wide, and the bottom plate reaches them through every width that the other nets leave.
+       Each unit has a second source strap, the unit gate straps are 0.5 um, and the MIMs are
+       26.5 um square against the added coupling. The aim of 0.15 dB is still missed; the rest
+       lies in the finger gates as Magic lumps them and in the source contacts (design notes).
+     - ``make parasitics``: the resistance table of each port by nodal analysis
+       (``scripts/resistance_table.py``, with its tests), the layout script's hand estimates,
+       and noise at tt and ss_hot in both modes, also with each finger's gate distributed.
+   * - G2
+     - Linearity-mode NF was never measured. On the extracted core it read 3.54 dB at tt and
+       4.80 dB at ss_hot, and with the wiring penalty it would pass 5 dB at ss_hot.
+     - moderate
+     - A noise bench in linearity mode with its servo checks, and the project's own row
+       ``nf_linearity_mode`` (at most 5 dB) at every corner. The contributors point at the input
+       pair and the loads, which sit in the core. Three follower trials lowered the NF by 0.04 to
+       0.09 dB only, and a larger load cost 9 dB of IIP3, so nothing was changed (design notes).
+     - ``noise_linear`` in the sign-off, ``noise_contributors_linear`` in ``make noise-record``,
+       and ``noise_linear`` with wire resistance in ``make parasitics``.
+   * - G3
+     - The datasheet gave no stability figure for the amplifier itself.
+     - moderate
+     - Recorded, with no fault found. The conversion from the pins' voltages and currents to S
+       and mu is product code with its tests (a passive attenuator, a conditionally stable
+       two-port, swapped ports).
+     - ``make stability`` (``runs/stability.txt``): 6 corners, both modes, differential and
+       common mode, 0 and 1 nH in each supply return, every run's operating point checked.
+   * - G4
+     - The null aim measured the replicas' balance, which moves with the input pair's own null,
+       while the linearity-mode IIP3 on the resistance netlist was never run.
+     - moderate
+     - The balance and the pair's null are kept, and the two-tone runs at tt on both netlists.
+       The pending row states the servo's offset from the pair and the IIP3 difference.
+     - ``make parasitics`` (``iip3_linear`` on both netlists).
+   * - G5
+     - CI took 28 min on 8 cores and 189 CPU-min, above the 150 CPU-min aim, and no record said
+       which bench cost what.
+     - moderate
+     - CPU_FIX
+     - ``make cpu`` (``runs/cpu.txt``), and CI's wall and CPU time in the README.
+
+Checked by the reviewer with no fault found: the centroids of each side and each replica weight,
+the tap couplings to ``gp`` and ``gn``, the drawn ``sa``, ``sb`` and ``sd`` in the schematic, the
+OTA's inner mirror loop, the gates' settling after a switch, Magic's antenna check on the drawn
+core, 0.2 and 0.4 pF of pad capacitance on each input pin, and the reference current at 80 and
+120 uA. Those runs were the reviewer's and are not repeated here.

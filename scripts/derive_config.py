@@ -16,6 +16,7 @@ def main(argv):
     parser.add_argument("--out", required=True, type=Path, help="folder of the derived configuration")
     parser.add_argument("--config", default="signoff/cisna.toml", help="configuration to derive from")
     parser.add_argument("--parasitics", choices=("c", "rc"), help="extraction of the drawn core")
+    parser.add_argument("--extracted", help="the drawn core's netlist to simulate instead of Magic's")
     parser.add_argument("--patience", type=int, help="multiplier of every time-out, for the slower resistance netlist")
     parser.add_argument("--deck", action="append", default=[], metavar="BENCH=PATH", help="another deck for a bench")
     parser.add_argument("extra", nargs="*", type=Path, help="TOML files of blocks to add (corners, rows with samples)")
@@ -43,14 +44,16 @@ def main(argv):
         relative = limits_path.resolve().relative_to(ROOT)
         config = config[: include.start(1)] + str(relative) + config[include.end(1) :]
 
-    # Set the drawn core's extraction
-    if arguments.parasitics:
+    # Set the drawn core's extraction, or the netlist that stands for it
+    keys = [f'parasitics = "{arguments.parasitics}"\n'] if arguments.parasitics else []
+    keys += [f'extracted = "{arguments.extracted}"\n'] if arguments.extracted else []
+    if keys:
         drawn = list(DRAWN_CELL.finditer(config))
         if len(drawn) != 1:
             print(f"derive_config: {config_path} has no single layout line of the drawn core", file=sys.stderr)
             return 1
         line = drawn[0]
-        config = config[: line.end()] + f'parasitics = "{arguments.parasitics}"\n' + config[line.end() :]
+        config = config[: line.end()] + "".join(keys) + config[line.end() :]
 
     # Set the time-outs' multiplier after the include line
     if arguments.patience:

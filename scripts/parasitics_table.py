@@ -13,6 +13,8 @@ FIGURES = (
     ("lna_core_null", "replica_above_pair_mv", "tt", 1.0, "mV"),
     ("noise", "nf_db", "tt", 1.0, "dB"),
     ("noise", "nf_db", "ss_hot", 1.0, "dB"),
+    ("noise_linear", "nf_db", "tt", 1.0, "dB"),
+    ("noise_linear", "nf_db", "ss_hot", 1.0, "dB"),
     ("iip3_linear", "iip3_dbm", "tt", 1.0, "dB"),
 )
 GATES = ("gp", "gn")

@@ -164,6 +164,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="resistance_table")
     parser.add_argument("netlist", type=Path, help="the core extracted with wire resistance")
     parser.add_argument("--head-contact-ohm", type=float, required=True, help="contact resistance of one finger head")
+    parser.add_argument("--write-distributed", type=Path, help="a copy of the netlist with every input finger's gate distributed")
     arguments = parser.parse_args(argv)
 
     ports, resistors, devices = read_netlist(arguments.netlist)
@@ -185,6 +186,24 @@ def main(argv):
             f"{side} {table['fingers']} {table['gates_lumped']:.3f} {table['gates_distributed']:.3f} "
             f"{table['mim_top']:.3f} {table['sources']:.3f} {table['mim_bottom']:.3f}"
         )
+
+    # Copy with each input finger's head resistors scaled, every other line as it was
+    if arguments.write_distributed:
+        gates = set()
+        for _, gate_port, _ in SIDES:
+            net = component(gate_port, resistors)
+            gates.update(nodes[1] for model, nodes in devices if MOS.match(model) and len(nodes) == 4 and nodes[1] in net)
+        pairs = iter(zip(resistors, distributed_gates(resistors, gates, arguments.head_contact_ohm)))
+        lines = []
+        for line in arguments.netlist.read_text(errors="replace").splitlines():
+            words = line.split()
+            if words and words[0][0].upper() == "R":
+                before, after = next(pairs)
+                if after != before:
+                    line = " ".join([words[0], after[0], after[1], f"{after[2]:.6g}", *words[4:]])
+            lines.append(line)
+        arguments.write_distributed.write_text("\n".join(lines) + "\n")
+        report(f"wrote {arguments.write_distributed} with {len(gates)} distributed finger gates")
     return 0
 
 

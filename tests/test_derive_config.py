@@ -32,6 +32,17 @@ def test_resistance_copy_sets_extraction_patience_and_deck(tmp_path):
             assert bench(copy, item["name"]) == item
 
 
+def test_extracted_netlist_reaches_the_drawn_core(tmp_path):
+    print("checking that a netlist standing for the drawn core is set on the core alone")
+    result = derive(tmp_path, "--parasitics", "rc", "--extracted", "build/core.spice")
+    assert result.returncode == 0, result.stderr
+    copy = tomllib.loads((tmp_path / "out" / "cisna.toml").read_text())
+    core = next(cell for cell in copy["cell"] if cell["name"] == "lna_core")
+    assert core["extracted"] == "build/core.spice"
+    assert core["parasitics"] == "rc"
+    assert sum("extracted" in cell for cell in copy["cell"]) == 1
+
+
 def test_unknown_bench_fails(tmp_path):
     print("checking that a deck for a bench that does not exist fails")
     result = derive(tmp_path, "--deck", "no_such_bench=build/other.sp")

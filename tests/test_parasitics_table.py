@@ -38,6 +38,8 @@ def log(null, nf_tt, nf_hot, iip3=-0.5):
         f"row replica_null, met: {null} V\n"
         f"noise tt: nf_db={nf_tt}\n"
         f"noise ss_hot: nf_db={nf_hot}\n"
+        f"noise_linear tt: nf_db={nf_tt}\n"
+        f"noise_linear ss_hot: nf_db={nf_hot}\n"
         f"iip3_linear tt: vg_v=0.81, iip3_dbm={iip3}, im3_slope=3.01\n"
     )
 

@@ -171,3 +171,22 @@ def test_contact_larger_than_the_finger_fails(tmp_path):
 def test_contact_is_required(tmp_path):
     result = run(tmp_path, netlist(LADDER, PATHS), contact=None)
     assert result.returncode != 0
+
+
+def test_distributed_copy_keeps_every_other_line(tmp_path):
+    print("checking the copy with distributed gates: only finger head resistors change")
+    text = netlist(LADDER, PATHS)
+    (tmp_path / "core.spice").write_text(text)
+    copy = tmp_path / "distributed.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(tmp_path / "core.spice"), "--head-contact-ohm", str(CONTACT), "--write-distributed", str(copy)],
+        capture_output=True,
+        text=True,
+    )
+    original = rows(result)
+    changed = [(old, new) for old, new in zip(text.splitlines(), copy.read_text().splitlines()) if old != new]
+    assert len(text.splitlines()) == len(copy.read_text().splitlines())
+    assert sorted(old.split()[0] for old, _ in changed) == ["Rwgn0", "Rwgn2", "Rwgp3", "Rwgp4"]
+    again = rows(subprocess.run([sys.executable, str(SCRIPT), str(copy), "--head-contact-ohm", str(CONTACT)], capture_output=True, text=True))
+    assert float(again["a"]["gp_to_gates_lumped_ohm"]) == pytest.approx(float(original["a"]["gp_to_gates_distributed_ohm"]), abs=2e-3)
+    assert again["a"]["gp_to_mim_top_ohm"] == original["a"]["gp_to_mim_top_ohm"]
