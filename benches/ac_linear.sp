@@ -56,6 +56,9 @@ let vemf = v(emfp) - v(emfn)
 let vin = v(inp) - v(inn)
 let iin = (i(vsn) - i(vsp))/2
 wrdata ac.txt vout vemf vin iin
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

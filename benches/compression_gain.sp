@@ -62,6 +62,9 @@ foreach level -40 -38 -34 -30 -26 -24 -22 -20 -19 -18 -17 -16 -15 -14 -13 -12 -1
   echo "compression_gain: tone_{$index}.txt at $level dBm"
   destroy all
 end
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -140,6 +140,9 @@ meas dc device_null_a_v find v(xdut.gp) when g3a=0 fall=1
 meas dc device_null_b_v find v(xdut.gn) when g3b=0 fall=1
 let device_offset = ($servo_level - (device_null_a_v + device_null_b_v)/2)*1e3
 echo "servo_above_device_null_mv = $&device_offset"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

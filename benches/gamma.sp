@@ -38,6 +38,9 @@ let gamma = density^2/(4*1.380649e-23*op1.kelvin*op1.gm)
 let gm_ms = op1.gm*1e3
 echo "gm_ms = $&gm_ms"
 echo "gamma = $&gamma"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -53,6 +53,9 @@ let sb = v(xdut.xbody.sb)
 let vdd = v(vdd)
 wrdata gate_settling.txt vdd vg gp gn sa sb
 echo "t_switch 5e-6" > gate_settling_levels.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

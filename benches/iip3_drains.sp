@@ -64,6 +64,9 @@ wrdata tones.txt outp outn dp dn
 
 echo "level $&tone_level" > level.txt
 echo "t0 100e-9" >> level.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -70,6 +70,9 @@ wrdata tones_hi.txt outp outn
 echo "lo -30" > levels.txt
 echo "hi -25" >> levels.txt
 echo "t0 100e-9" >> levels.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -58,6 +58,9 @@ meas dc pair_null_a find v(vg) when g3a=0 fall=1
 meas dc pair_null_b find v(vg) when g3b=0 fall=1
 let replica_above_pair = ($null_level - (pair_null_a + pair_null_b)/2)*1e3
 echo "replica_above_pair_mv = $&replica_above_pair"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -131,5 +131,8 @@ echo "floor_mv = $&floor_mv"
 echo "leak_na = $&leak_na"
 echo "idd_gain_ua = $&idd_gain_ua"
 echo "idd_lin_ua = $&idd_lin_ua"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 .end

@@ -335,6 +335,9 @@ wrdata io_ws_b.txt wgs ws iout
 alter @vrampob[pwl] = [ 0 0 1.2m 0 ]
 alter rfolb r=1e12
 alter routb r=1e12
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -39,6 +39,9 @@ op
 noise v(outp,outn) vemf lin 3 890e6 910e6
 setplot noise1
 wrdata noise.txt inoise_spectrum onoise_spectrum
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

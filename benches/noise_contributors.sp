@@ -39,6 +39,9 @@ op
 noise v(outp,outn) vemf lin 1 900e6 900e6 1
 setplot noise1
 print all > contributors.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

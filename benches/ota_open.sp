@@ -152,5 +152,8 @@ foreach cm 1.0 1.5 9
   end
 end
 echo "gain_min_db = $gain_floor"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 .end

@@ -73,6 +73,9 @@ foreach level -40 -35 -30 -25 -20 -15 -10
   destroy all
 end
 echo "levels = $index"
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -74,6 +74,9 @@ echo "linearity_quad_and_bias $&quad_and_bias" >> power.txt
 echo "linearity_total $&total" >> power.txt
 let out_level = (v(outp) + v(outn))/2
 echo "linearity_out_level $&out_level" >> power.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -66,6 +66,9 @@ ac dec 20 100 1g
 let io = i(vinject)
 let il = i(vsense)
 wrdata loop_current.txt io il
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

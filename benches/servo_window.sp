@@ -45,6 +45,9 @@ let vg_mirror = v(xdut.vg_mirror)
 let sa = v(xdut.sa)
 let sb = v(xdut.sb)
 wrdata window.txt iota iload vg_mirror sa sb
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -62,6 +62,9 @@ echo "vdd_final $&vfinal" > function_levels.txt
 echo "t_tone 24e-6" >> function_levels.txt
 echo "p_tone -30" >> function_levels.txt
 echo "t_end 24.5e-6" >> function_levels.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

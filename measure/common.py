@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -18,6 +19,14 @@ class MeasureError(Exception):
 
 def note(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def note_processor_time(tool):
+    """Print the processor time of this process and of the children it waited for, for make cpu."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    note(f"cpu: {tool} {seconds:.2f} s")
 
 
 def finite(name, value):

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from measure import servo
-from measure.common import MeasureError, finite, signoff_dir
+from measure.common import MeasureError, finite, note_processor_time, signoff_dir
 from measure.runlog import check_log
 
 
@@ -33,6 +33,8 @@ def run(compute, argv=None, servo_option=True, prog=None):
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
+    finally:
+        note_processor_time("measure")
 
     for line in lines:
         print(line)

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from measure import servo, twotone
-from measure.common import MeasureError
+from measure.common import MeasureError, note_processor_time
 from measure.files import read_wrdata
 from model import bench
 from model.common import ModelError
@@ -116,6 +116,8 @@ def main(argv):
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    finally:
+        note_processor_time("model")
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -31,3 +31,12 @@ def test_mirror_loop_bench_matches_top_level():
     assert ota in top
     assert "xota sb sa vg ib_ota en mirror follower_gate vdd vss servo_ota_open" in bench
     assert sorted(line for line in top if line != ota) == sorted(line for line in bench if not line.startswith("xota "))
+
+
+def test_every_deck_prints_its_processor_time_last():
+    print("checking the last lines of each deck's last control section")
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        text = path.read_text()
+        last = text[text.rindex("\n.control") :]
+        lines = [line.strip() for line in last[: last.index("\n.endc")].splitlines() if line.strip()]
+        assert lines[-2:] == ["echo cpu: ngspice status", "shell cat /proc/$$/stat"], path.name

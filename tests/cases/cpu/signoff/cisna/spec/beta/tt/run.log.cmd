@@ -1,0 +1,1 @@
+cd /project/build/signoff/cisna/spec/beta/tt && stdbuf -oL ngspice -b /project/build/signoff/cisna/spec/beta/tt/run.sp

@@ -5,3 +5,9 @@ The `.log` files are ngspice 45 logs that the servo and run-log tests read. `op_
 and `op_no_solution.log` were written by `ngspice -b` on small decks whose operating point was made
 to fail on purpose. `op_fallback.sp` is the deck that one test runs again with the installed ngspice,
 a current source into a capacitor that has no DC solution.
+
+`cpu/signoff/` is a small sign-off output folder for the processor time table, written by hand in
+the layout that signoff 1.6c gives: run folders with `run.log`, `post.log` and `command.log` and the
+`.cmd` file beside each, a fault's nested sign-off run, and a command's own deck folder. Each deck
+log ends with the lines that the benches print, `cpu: ngspice status` and ngspice's
+`/proc/PID/stat`, with chosen user and system ticks.
