@@ -33,10 +33,10 @@ cln outn 0 1p
 rlp outp 0 2k
 rln outn 0 2k
 
-* Step control for the tone
-* Its edges every 25 ps hold the time step near 25 ps once the tone runs, so the
-* long start-up can take coarse steps
-vstep step 0 pulse(0 1m 24u 25p 25p 25p 100p)
+* Step control for the start-up
+* Its edges every 50 ns hold the start-up's steps to about 25 ns, since the run has
+* no other limit there. The train of 120 pulses ends where the tone begins.
+vstep step 0 pulse(0 1m 50n 50n 50n 50n 200n 120)
 rstep step 0 1k
 
 xdut inp inn outp outn mode iref vdd 0 cisna
@@ -46,7 +46,15 @@ xdut inp inn outp outn mode iref vdd 0 cisna
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 24.5u 0 2n
+* Run the start-up free of the step limit, then the tone at steps of 20 ps
+* resume sets the limit afresh, which is tstep once nostepsizelimit is unset. The post
+* script fails the run if the tone window holds a longer step.
+set nostepsizelimit
+stop when time > 23.99u
+tran 20p 24.5u
+unset nostepsizelimit
+delete all
+resume
 let vg = v(xdut.vg)
 let sa = v(xdut.xbody.sa)
 let sb = v(xdut.xbody.sb)
