@@ -6,7 +6,8 @@
 set num_threads=1
 .endc
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+* KLU runs this deck in about a tenth less time than the default solver
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 klu
 .param p_tone=-30
 .param a_tone={sqrt(8*100*pwr(10, (p_tone-30)/10))}
 

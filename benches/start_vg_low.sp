@@ -39,6 +39,9 @@ rln outn 0 2k
 vstep step 0 pulse(0 1m 50n 50n 50n 50n 200n 120)
 rstep step 0 1k
 
+* KLU runs this deck in about a sixth less time than the default solver
+.options klu
+
 xdut inp inn outp outn mode iref vdd 0 cisna
 
 * Start with the OTA output and vg at the lower rail
