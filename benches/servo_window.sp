@@ -35,6 +35,9 @@ vload level vg 0
 
 xdut inp inn outp outn mode iref ota_out vg vdd 0 cisna_open
 
+* KLU runs this sweep in about a sixth less time than the default solver
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
