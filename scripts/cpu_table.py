@@ -33,7 +33,10 @@ def report(message):
 
 def tool_of(command):
     """NGSPICE, SCRIPT, SIGNOFF or OTHER for the command line in a .cmd file."""
-    words = shlex.split(command.partition("&&")[2])
+    try:
+        words = shlex.split(command.partition("&&")[2])
+    except ValueError as error:
+        raise TableError(f"unreadable command line: {error}") from None
     if not words:
         return OTHER
     if NGSPICE in (Path(word).name for word in words[:3]):
@@ -55,7 +58,7 @@ def ngspice_seconds(text, ticks):
     match = STAT.match(following)
     if not match:
         raise TableError(f"the line after '{DECK_LABEL}' is not ngspice's status: {following[:60]!r}")
-    # Fields after the state: utime and stime are the 12th and 13th
+    # utime and stime are fields 14 and 15 of the line, in clock ticks
     fields = match.group(3).split()
     try:
         user, system = int(fields[10]), int(fields[11])
