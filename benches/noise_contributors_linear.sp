@@ -48,6 +48,9 @@ wrdata servo_op.txt vg vg_mirror sa sb vdd
 noise v(outp,outn) vemf lin 1 900e6 900e6 1
 setplot noise1
 print all > contributors.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -92,6 +92,9 @@ alter @vdrive_outp[acmag]=0.5
 alter @vdrive_outn[acmag]=0.5
 ac dec 40 10meg 30g
 wrdata common_output.txt v(inp) v(inn) v(outp) v(outn) i(vprobe_inp) i(vprobe_inn) i(vprobe_outp) i(vprobe_outn)
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end
