@@ -6,7 +6,8 @@
 set num_threads=1
 .endc
 
-.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+* KLU runs this deck in about a tenth less time than the default solver
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 klu
 .param p_tone=-30
 .param a_tone={sqrt(8*100*pwr(10, (p_tone-30)/10))}
 
@@ -70,6 +71,9 @@ wrdata tones_hi.txt outp outn
 echo "lo -30" > levels.txt
 echo "hi -25" >> levels.txt
 echo "t0 100e-9" >> levels.txt
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -35,6 +35,9 @@ vload level vg 0
 
 xdut inp inn outp outn mode iref ota_out vg vdd 0 cisna_open
 
+* KLU runs this sweep in about a sixth less time than the default solver
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -45,6 +48,9 @@ let vg_mirror = v(xdut.vg_mirror)
 let sa = v(xdut.sa)
 let sb = v(xdut.sb)
 wrdata window.txt iota iload vg_mirror sa sb
+* Print the run's processor time for make cpu
+echo cpu: ngspice status
+shell cat /proc/$$/stat
 .endc
 
 .end

@@ -61,3 +61,12 @@ def test_stability_linear_starts_the_servo_as_the_gain_bench_does():
     nodeset = [line for line in element_lines("benches/ac_linear.sp") if line.startswith(".nodeset")]
     assert len(nodeset) == 1
     assert nodeset[0] in element_lines("benches/stability_linear.sp")
+
+
+def test_every_deck_prints_its_processor_time_last():
+    print("checking the last lines of each deck's last control section")
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        text = path.read_text()
+        last = text[text.rindex("\n.control") :]
+        lines = [line.strip() for line in last[: last.index("\n.endc")].splitlines() if line.strip()]
+        assert lines[-2:] == ["echo cpu: ngspice status", "shell cat /proc/$$/stat"], path.name
