@@ -504,9 +504,9 @@ Contributor record cut short after the redraw
   instances of one device are now summed under the device's name.
 
 Common-mode stability dip with supply inductance
-  With 1 nH in the vdd feed and the vss return, common-mode mu falls from about 2.1 to 1.05 near
-  4.4 GHz (gain mode, ss_cold), where the supply inductance resonates with the on-chip
-  capacitance to vss. Differential mu does not move. The lowest mu' is 1.0001 at 30 GHz and about
-  1.008 at 10 MHz, because the input, a gate behind the 16 nH coil, is nearly lossless there, so
-  that margin depends on the coil model's series loss (``make stability``).
-
+  On the core before its capacitor feeds were redrawn, 1 nH in the vdd feed and the vss return
+  pulled the common-mode mu from about 2.1 to 1.05 near 4.4 GHz (gain mode, ss_cold), where the
+  supply inductance resonates with the on-chip capacitance to vss. Differential mu did not move.
+  On the present core the lowest common-mode mu with 1 nH is 1.07, at 30 GHz.
+  The lowest mu' is 1.0001 at 30 GHz, because the input, a gate behind the 16 nH coil, is nearly
+  lossless there, so that margin depends on the coil model's series loss (``make stability``).

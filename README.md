@@ -156,16 +156,18 @@ The longer design runs are make targets, and each records its result in `runs/`,
 | `make crossings` | each block's shortest bench at the crossings of the ranges in `benches/crossings.toml` |
 | `make mismatch` | the two-tone bench, the model and the open-loop null over 30 fixed seeds at tt |
 | `make ladder` | the ladder steps around vg and the servo's point against the input pair's own gm3 null, every corner |
-| `make noise-record` | each instance's share of the noise factor at tt, ss_hot and the worst crossing, and the input device's gamma at 3 mA |
+| `make noise-record` | each device's share of the noise factor in both modes at tt, ss_hot and the worst crossing, and the input device's gamma at 3 mA |
 | `make window` | open-loop sweep of vg across the clamp window, every corner (also a row of the sign-off) |
 | `make starts` | servo starts with vg at either rail and a gain-to-linearity switch at 5 us, at tt and ss_cold (also rows of the sign-off, at every corner) |
 | `make halfstep` | the two-tone bench at 5 ps and at 2.5 ps, at tt |
 | `make blocks` | the OTA and mode switch benches, and the OTA's mirror loop broken at the follower's gate inside the whole IP, every corner |
 | `make layout-png` | the picture of the core layout in `doc/` |
-| `make parasitics` | the null bench and the noise bench at tt (noise at ss_hot too) on the core extracted with wire resistance, beside the capacitance-only figures, with the layout script's estimates of bus drops and gate resistance |
+| `make parasitics` | the null bench at tt, the noise benches of both modes at tt and ss_hot and the linearity-mode two-tone at tt on the core extracted with wire resistance, beside the capacitance-only figures, with the resistance from each input port to the gates, sources and MIM plates by nodal analysis, and the layout script's hand estimates |
 | `make compression` | the input 1 dB compression point in both modes, and two tones at -20 and -15 dBm read at the core's drains and at the outputs, at tt |
 | `make match-margin` | the worst S11 in both modes with 0 to 0.8 pF added on each gate node, every corner |
 | `make gate-settling` | the time that `gp`, `gn` and `vg` take to settle within 1 mV after a switch to linearity mode with 1 nF coupling, at tt and ss_hot |
+| `make stability` | the two-port stability factors mu and mu' of the whole IP from 10 MHz to 30 GHz, both modes, differential and common mode, with and without 1 nH in each supply return, every corner |
+| `make cpu` | the processor time of every run of the last `make signoff`, largest first, from the runs' own logs |
 | `make pin-sweep` | two tones from -40 to -10 dBm a tone at tt, linearity mode |
 | `make bias-sweep` | the two-tone IIP3 with vg forced from 100 mV below to 50 mV above the servo's point, at tt and ss_hot |
 | `make model-bias` | the model's IIP3 at the same forced points |
