@@ -69,8 +69,10 @@ Planted fault caught only as a voided run
 
 Tone window under-sampled in the start-up bench
   A 2 ns maximum step serves the 24 us start-up but not the 900 MHz tone. A zero-amplitude pulse
-  source with edges every 25 ps from the tone's start now holds the step near 25 ps there, and the
-  post script rejects any step over 1/20 of a period.
+  source with edges every 25 ps from the tone's start held the step near 25 ps there, and the
+  post script rejects any step over 1/20 of a period. That pulse later proved the start benches'
+  main cost (see "Start benches spent their time on 4 ps steps"), and the tone now runs at a
+  20 ps limit set when the run resumes.
 
 OTA input pair in triode
   The kit's pMOS needs about 1 V of gate drive, so a plain diode load held the pair's drains near
@@ -510,3 +512,39 @@ Common-mode stability dip with supply inductance
   On the present core the lowest common-mode mu with 1 nH is 1.07, at 30 GHz.
   The lowest mu' is 1.0001 at 30 GHz, because the input, a gate behind the 16 nH coil, is nearly
   lossless there, so that margin depends on the coil model's series loss (``make stability``).
+
+
+CI inside its processor budget
+------------------------------
+
+These failures were met while the sign-off's processor time was tabled and cut. Times are the
+ngspice process's own, from single runs at tt on the extracted core.
+
+No processor time in the run logs
+  The sign-off's logs hold no time of their own, and ngspice 45's ``rusage`` reports elapsed time
+  (two runs pinned to one core read 6.3 s against 3.1 s alone). Every deck now ends with
+  ``shell cat /proc/$$/stat``, where ngspice replaces ``$$`` with its own process id, and the post
+  scripts and the model command print their own time with their children's. ``make cpu`` tables
+  them and fails on any run without a time. The first table, of a run made before the decks
+  printed their time, was read from the logs' file times on a loaded machine.
+
+Start benches spent their time on 4 ps steps
+  The 25 ps pulse that held the step near 25 ps over the tone put a breakpoint at every edge,
+  and each breakpoint cut the next step to a tenth and the order to one, so 88,000 of a run's
+  100,000 time points lay in the 0.5 us tone. The start-up now runs with no step limit under a
+  50 ns breakpoint grid, which keeps its steps at 27 ns or less, stops at 24 us, and resumes with
+  the limit set to 20 ps for the tone. A pulse of zero width gave no breakpoints at all and
+  490 ns steps, and ``stop at`` did nothing in batch mode, where ``stop when time > T`` works.
+  With no limit over the tone the steps grew to 185 ps and the post script rejected the run, as
+  it should. Each start bench fell from 245 to 285 s to 81 to 90 s. Over the start benches at
+  tt, ff_hot and ss_cold_low_rc the settle time moved by at most 4.8 ns, under the 27 ns step,
+  and the tone gain by at most 0.0042 dB, under the 0.01 dB of its resampling.
+
+Default solver on the larger netlists
+  With the KLU solver ``iip3_linear`` fell from 377 to 344 s with its figures unchanged to six
+  digits at tt and ss_hot, the start benches by another 17 %, and ``servo_window`` from 76 to
+  63 s with the same figures. On the core extracted with wire resistance a 10 ns piece of the
+  two-tone ran about eight times faster with KLU than with the default solver, which had not
+  finished the whole run in 37 processor minutes. ``model_point.sp`` saved only 4 to 5 % and
+  keeps the default solver, like the noise benches, where KLU is wrong.
+
