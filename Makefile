@@ -85,7 +85,7 @@ blocks: venv
 
 # Each block's shortest bench at the crossings of the ranges
 CROSSINGS := ss_cold_low_rc,ff_hot_1v71_high_rc,ff_hot_1v71_low_rc,ss_hot_1v89,ff_cold_high_rc
-CROSSING_BENCHES := ac_gain ac_linear noise servo_loop ota_open mode_switch_dc servo_window start_vg_low start_vg_high start_mode_switch
+CROSSING_BENCHES := ac_gain ac_linear noise noise_linear servo_loop ota_open mode_switch_dc servo_window start_vg_low start_vg_high start_mode_switch
 
 crossings: venv
 	@mkdir -p runs

@@ -404,60 +404,103 @@ nothing added, where ff_cold is.
      - Gain mode
      - Linearity mode
    * - 0
-     - -11.52 dB
-     - -10.65 dB
+     - -11.58 dB
+     - -10.72 dB
    * - 0.1 pF
-     - -12.01 dB
-     - -9.49 dB
+     - -12.10 dB
+     - -9.55 dB
    * - 0.2 pF
-     - -10.78 dB
-     - -8.51 dB
+     - -10.86 dB
+     - -8.57 dB
    * - 0.3 pF
-     - -9.71 dB
-     - -7.69 dB
+     - -9.78 dB
+     - -7.74 dB
    * - 0.4 pF
-     - -8.78 dB
-     - -6.99 dB
+     - -8.84 dB
+     - -7.03 dB
    * - 0.5 pF
-     - -7.97 dB
-     - -6.38 dB
+     - -8.02 dB
+     - -6.42 dB
    * - 0.6 pF
-     - -7.27 dB
-     - -5.86 dB
+     - -7.32 dB
+     - -5.89 dB
    * - 0.7 pF
-     - -6.67 dB
-     - -5.41 dB
+     - -6.70 dB
+     - -5.43 dB
    * - 0.8 pF
-     - -6.13 dB
-     - -5.01 dB
+     - -6.17 dB
+     - -5.03 dB
 
 Interpolated linearly between the recorded points, the worst S11 reaches -7 dB with 0.40 pF
-added on each gate in linearity mode and with 0.64 pF in gain mode. The match therefore
+added on each gate in linearity mode and with 0.65 pF in gain mode. The match therefore
 tolerates about 0.4 pF of gate capacitance beyond the estimate, 20 times the estimated gate
 route. Use this margin when you judge a change of the gate routing or of the gate coil's own
 capacitance.
+
+Stability
+---------
+
+The IP alone, pin to pin and without the mixer load, is unconditionally stable from 10 MHz to
+30 GHz in both modes, for differential signals (100 Ohm) and common-mode signals (25 Ohm), with
+and without 1 nH in the vdd feed and in the vss return, at every corner (``make stability``,
+``runs/stability.txt``, extracted). Each case is taken from two .ac runs, one driving the input
+and one the output, and every run's operating point is checked. The lowest mu is 1.07, in common
+mode with 1 nH, and the lowest differential mu is 1.77 (gain mode, ss_hot), which the supply
+inductance does not move. mu' falls to 1.0001 at 30 GHz in every case, because the input, a gate
+behind its 16 nH coil, is nearly lossless there. That margin rests on the coil model's series
+loss, so check it again with your own coil model and package inductance (``make stability``
+takes ``SUPPLY_INDUCTANCE``).
 
 Layout
 ------
 
 The core is drawn by ``layout/lna_core.tcl`` with Magic's SKY130 device generators and covers
-14753 um2. The input pair and the replica quad are 32 identical units of four 2.5 um fingers in
+AREA_UM2 um2. The input pair and the replica quad are 32 identical units of four 2.5 um fingers in
 one row, 12 a side and eight replicas, each unit in its own strip with a dummy gate at each end,
 so that every finger sees the same diffusion edges. Side a, side b and the two replica sums have
 their centroids at the row's centre, and the single +3d and -3d units sit half a pitch either
-side of it. The loads and the replica loads are interleaved in one row above the cascodes, the
-supply and the signal buses run on met4 with their ports at the centre, and the MIMs sit below.
-The picture is made by ``make layout-png``:
+side of it. The loads and the replica loads are interleaved in one row above the cascodes, and the
+supply and signal buses run on met4 with their ports at the row's centre. The two MIMs sit below
+the row, and the source buses run next to them. The gate ports ``gp`` and ``gn`` are on the core's
+lower edge, on a met4 collar over each MIM's top plate, because the MIM carries most of the input
+current. Metal3 straps with via3 arrays join each collar to its gate bus and each bottom plate to
+its source bus. The picture is made by ``make layout-png``:
 
 .. image:: lna_core_layout.png
 
 The sign-off extracts capacitance only. ``make parasitics`` extracts the core once more with wire
-and gate resistance (``runs/parasitics.txt``). At tt the replicas' balance then moves by -6.8 mV,
-but the input pair's own null moves by -7.4 mV with it, so the servo's offset from the pair
-changes by 0.6 mV. The noise figure rises by 0.54 dB at tt and 0.64 dB at ss_hot, to 4.69 dB
-there. Most of it is the input gates' resistance, which that extraction lumps finger by finger
-and so overstates by about 0.14 dB (a hand estimate). Treat the worst-corner noise figure as the
-sign-off's figure plus up to 0.65 dB until the gate wiring is improved.
+and gate resistance (``runs/parasitics.txt``) and tables the resistance from each input port by
+nodal analysis of the extracted resistors.
+
+.. list-table:: Resistance from the input ports, each side (``make parasitics``)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Path
+     - Side a
+     - Side b
+   * - Gate port to the 48 finger gates, as extracted
+     - 7.37 Ohm
+     - 7.32 Ohm
+   * - The same, each finger a distributed gate contacted at both ends
+     - 4.02 Ohm
+     - 3.94 Ohm
+   * - Gate port to the MIM's top plate
+     - 0.04 Ohm
+     - 0.04 Ohm
+   * - Source port to the sources
+     - 1.17 Ohm
+     - 1.17 Ohm
+   * - Source port to the MIM's bottom plate
+     - 0.10 Ohm
+     - 0.20 Ohm
+
+With that resistance the gain-mode noise figure rises by 0.22 dB at tt and 0.25 dB at ss_hot,
+and the linearity-mode noise figure by 0.27 dB and 0.30 dB, to 5.10 dB at ss_hot. The
+two-tone IIP3 in linearity mode moves by +0.01 dB at tt. Most of what is left lies in the
+finger gates and in the source stripes' diffusion contacts. The replicas' balance moves by
+-6.4 mV, but the input pair's own null moves with it, and the servo's offset from the pair
+changes by 0.10 mV. Treat each noise figure as the sign-off's figure plus up to 0.3 dB.
 
 Linearity against gate bias
 ---------------------------

@@ -86,41 +86,53 @@ the linearity-mode power row fails. With the followers' reference diode ten time
 model's IIP3 of the mismatch samples falls to about -12 to -13 dBm and the mismatch row fails.
 
 The records of the make targets add the following. Those marked "first drawn core" were made
-before the core was redrawn into identical units and have not been run again.
+before the core was redrawn into identical units, and those marked "before the feed redraw" on
+the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither has been run again.
 
-- Wire resistance (`runs/parasitics.txt`, 2026-12-26): with wire and gate resistance extracted,
-  the replicas' balance moves by -6.8 mV at tt and the input pair's own null by -7.4 mV, so the
-  servo's offset from the pair changes by 0.6 mV. The noise figure rises by 0.54 dB at tt and
-  0.64 dB at ss_hot, to 4.69 dB. Both exceed the aims of 3 mV and 0.15 dB and are listed in
-  `signoff/pending`.
-- Mismatch (`runs/mismatch.txt`, 2026-12-26): over 30 fixed seeds at tt the two-tone IIP3 on the
-  extracted core lies between -1.45 and +0.35 dBm, the model's IIP3 between -1.01 and +0.45 dBm,
-  and the model minus the transistors between +0.09 and +0.45 dB seed by seed. The servo's gate
-  bias spreads 14.7 mV sigma, and `sb - sa` stays within 0.56 mV. On the schematic the servo sits
-  -24.8 to +29.3 mV from each seed's own input-pair gm3 null at fixed VDS. The extracted and
-  schematic runs have different netlists, so their seeds draw different mismatch.
-- Ladder (`runs/ladder.txt`, schematic, 2026-12-26): d is 55 to 90 mV over the corners, and the
-  servo sits -2.3 to +6.0 mV from the input pair's own gm3 null at fixed VDS.
-- Blocks (`runs/blocks.txt`, 2026-12-26): the OTA's mirror loop, broken at the follower's gate
-  inside the whole IP, keeps 65.9 to 69.7 degrees of phase margin over the six corners.
+- Wire resistance (`runs/parasitics.txt`, extracted with resistance, 2026-12-26): the resistance
+  from each gate port to the MIM's top plate is 0.04 Ohm, from each source port to the bottom
+  plate 0.10 and 0.20 Ohm, to the sources 1.17 Ohm and to the 48 finger gates 7.4 Ohm as
+  extracted (3.9 to 4.0 Ohm with each finger distributed). The gain-mode noise figure rises by
+  0.22 dB at tt and 0.25 dB at ss_hot, and the linearity-mode one by 0.27 and 0.30 dB, to
+  5.10 dB at ss_hot. The linearity-mode IIP3 moves by +0.01 dB at tt. The servo's offset
+  from the input pair's own null changes by 0.10 mV. The noise penalties exceed the aim of
+  0.15 dB and are listed in `signoff/pending`.
+- Stability (`runs/stability.txt`, extracted, 2026-12-26): mu and mu' stay above 1 from 10 MHz
+  to 30 GHz in every case, both modes, differential and common mode, with and without 1 nH in
+  each supply return, at every corner. The lowest mu is 1.07 (common mode with 1 nH) and the
+  lowest mu' 1.0001, at 30 GHz.
+- Match margin (`runs/match_margin.txt`, extracted, 2026-12-26): the worst S11 reaches -7 dB with
+  0.40 pF added on each gate node in linearity mode and 0.65 pF in gain mode.
+- Noise (`runs/noise.txt`, schematic, 2026-12-26): at ss_hot the input devices make 0.65 of
+  F - 1 = 1.30 in gain mode and 0.88 of 1.69 in linearity mode, the loads 0.22 and 0.33, the gate
+  coils 0.22 in both, and the followers with their sinks 0.14 and 0.19. The kit's model gives the
+  input device a gamma of 1.9 to 2.0 at 3 mA.
+- Processor time (`runs/cpu.txt`, from the CI run named below): CPU_NOTE
+- Mismatch (`runs/mismatch.txt`, before the feed redraw): over 30 fixed seeds at tt the two-tone
+  IIP3 on the extracted core lies between -1.45 and +0.35 dBm, the model's IIP3 between -1.01 and
+  +0.45 dBm, and the model minus the transistors between +0.09 and +0.45 dB seed by seed. The
+  servo's gate bias spreads 14.7 mV sigma, and `sb - sa` stays within 0.56 mV. On the schematic
+  the servo sits -24.8 to +29.3 mV from each seed's own input-pair gm3 null at fixed VDS. The
+  extracted and schematic runs have different netlists, so their seeds draw different mismatch.
+- Ladder (`runs/ladder.txt`, schematic, DC, 2026-12-26): d is 55 to 90 mV over the corners, and
+  the servo sits -2.3 to +6.0 mV from the input pair's own gm3 null at fixed VDS.
+- Blocks (`runs/blocks.txt`, extracted, 2026-12-26): the OTA's mirror loop, broken at the
+  follower's gate inside the whole IP, keeps 65.9 to 69.7 degrees of phase margin over the six
+  corners.
 - Gate settling (`runs/gate_settling.txt`, extracted, 2026-12-26): after a switch to linearity
   mode with 1 nF coupling, `gp` and `gn` settle within 1 mV in 139 us at tt and 165 us at ss_hot,
   and vg in 4.0 and 4.7 us.
-- Compression (`runs/compression.txt`, extracted, 2026-12-26): the input 1 dB compression point
+- Compression (`runs/compression.txt`, before the feed redraw): the input 1 dB compression point
   is -12.50 dBm in gain mode and -11.41 dBm in linearity mode at tt. At -20 dBm a tone the core's
   drains read an IIP3 of +4.1 dBm and the outputs -1.8 dBm, so the followers set the large-signal
   limit.
-- Match margin (`runs/match_margin.txt`, extracted, 2026-12-26): the worst S11 reaches -7 dB with
-  0.40 pF added on each gate node in linearity mode and 0.64 pF in gain mode.
-- Crossings (`runs/crossings.txt`, 2026-12-26): at the five further crossings every block bench
-  works and every row that they show is met. The worst noise figure there is 3.95 dB and the worst
-  linearity-mode S11 is -10.97 dB, both at ss, 85 C, 1.89 V with passives high.
+- Crossings (`runs/crossings.txt`, extracted, 2026-12-26): at the five further crossings every
+  block bench works and every row that they show is met. The worst gain-mode noise figure there is
+  3.96 dB and the worst linearity-mode one 4.67 dB, and the worst linearity-mode S11 is -11.05 dB,
+  all at ss, 85 C, 1.89 V with passives high.
 - Gate bias (`runs/bias_sweep.txt`, `runs/model_bias.txt`, first drawn core): with vg forced open
   loop, the two-tone IIP3 peaks about 50 mV below the servo's point, at +6.6 dBm at tt and ss_hot,
   and the model puts the peak 50 to 60 mV below it. The datasheet explains why.
-- Noise (`runs/noise.txt`, schematic, first drawn core): at ss_hot the input devices made 0.78 of
-  F - 1 = 1.42, the gate coils 0.22, the loads 0.22 and the followers 0.10. The kit's model gives
-  the input device a gamma of 1.9 to 2.0 at 3 mA.
 - `runs/window.txt`, `runs/starts.txt` and `runs/halfstep.txt` come from the first drawn core. The
   window and start cases are also rows of the sign-off above, run at every corner on the present
   core.
