@@ -161,7 +161,7 @@ amplifier.
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - Input 1 dB compression point, one tone at 900 MHz
      -
-     - -12.50 dBm
+     - -12.48 dBm
      -
      - ``make compression``, ``compression_gain``, extracted, tt only
    * - Supply power
@@ -211,27 +211,27 @@ amplifier.
      - ``make mismatch``, extracted, tt
    * - Input 1 dB compression point, one tone at 900 MHz
      -
-     - -11.41 dBm
+     - -11.39 dBm
      -
      - ``make compression``, ``compression_linear``, extracted, tt only
    * - IM3 at the outputs, two tones of -20 and -15 dBm each
      -
-     - -36.35 and -21.07 dBc
+     - -36.42 and -21.14 dBc
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IIP3 at the outputs, from two tones of -20 and -15 dBm each
      -
-     - -1.82 and -4.47 dBm
+     - -1.79 and -4.43 dBm
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IM3 at the core's drains, two tones of -20 and -15 dBm each
      -
-     - -48.21 and -38.06 dBc
+     - -48.26 and -38.11 dBc
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IIP3 at the core's drains, from two tones of -20 and -15 dBm each
      -
-     - 4.11 and 4.03 dBm
+     - 4.13 and 4.06 dBm
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - Supply power
@@ -292,8 +292,8 @@ Large signals
 The followers limit the large-signal range in both modes. Each follower's sink carries
 1.75 mA, while at 900 MHz the 1 pF and 2 kOhm load draws about 2 mA at 0.35 V peak (a hand
 estimate), so on the falling half of a large swing the follower runs out of current. With a
-single tone at 900 MHz the gain falls 1 dB below its small-signal value at -12.50 dBm in gain
-mode and at -11.41 dBm in linearity mode, where the differential output peaks at 0.71 and
+single tone at 900 MHz the gain falls 1 dB below its small-signal value at -12.48 dBm in gain
+mode and at -11.39 dBm in linearity mode, where the differential output peaks at 0.71 and
 0.68 V (``make compression``, ``runs/compression.txt``, extracted, tt). Each gain is read from an
 FFT over 18 periods after 100 ns of settling, and the 18 periods before them must give the same
 gain within 0.01 dB.
@@ -308,40 +308,40 @@ gain within 0.01 dB.
      - Gain, linearity mode
      - Compression, linearity mode
    * - -40 dBm
-     - 17.48 dB
+     - 17.45 dB
      - 0.00 dB
-     - 16.10 dB
+     - 16.07 dB
      - 0.00 dB
    * - -20 dBm
-     - 17.37 dB
+     - 17.34 dB
      - 0.10 dB
-     - 16.02 dB
+     - 15.99 dB
      - 0.08 dB
    * - -15 dBm
-     - 17.05 dB
+     - 17.02 dB
      - 0.43 dB
-     - 15.80 dB
+     - 15.77 dB
      - 0.30 dB
    * - -13 dBm
-     - 16.64 dB
-     - 0.84 dB
-     - 15.54 dB
+     - 16.62 dB
+     - 0.83 dB
+     - 15.51 dB
      - 0.56 dB
    * - -12 dBm
-     - 16.29 dB
-     - 1.19 dB
-     - 15.30 dB
+     - 16.27 dB
+     - 1.18 dB
+     - 15.28 dB
      - 0.80 dB
    * - -11 dBm
-     - 15.83 dB
-     - 1.65 dB
-     - 14.94 dB
-     - 1.16 dB
+     - 15.81 dB
+     - 1.64 dB
+     - 14.93 dB
+     - 1.15 dB
    * - -10 dBm
-     - 15.26 dB
-     - 2.22 dB
-     - 14.45 dB
-     - 1.65 dB
+     - 15.24 dB
+     - 2.21 dB
+     - 14.44 dB
+     - 1.63 dB
 
 Two tones at 895 and 905 MHz in linearity mode, read both at the core's drains (``dp`` minus
 ``dn``) and at the outputs, show where the distortion arises (``make compression``,
@@ -359,22 +359,22 @@ Two tones at 895 and 905 MHz in linearity mode, read both at the core's drains (
      - IM3, outputs
      - IIP3, outputs
    * - -20 dBm
-     - 17.37 dB
-     - -48.21 dBc
-     - 4.11 dBm
-     - 15.77 dB
-     - -36.35 dBc
-     - -1.82 dBm
+     - 17.35 dB
+     - -48.26 dBc
+     - 4.13 dBm
+     - 15.74 dB
+     - -36.42 dBc
+     - -1.79 dBm
    * - -15 dBm
-     - 17.19 dB
-     - -38.06 dBc
-     - 4.03 dBm
-     - 14.50 dB
-     - -21.07 dBc
-     - -4.47 dBm
+     - 17.16 dB
+     - -38.11 dBc
+     - 4.06 dBm
+     - 14.49 dB
+     - -21.14 dBc
+     - -4.43 dBm
 
 From -20 to -15 dBm a tone the drains' IIP3 stays near +4.1 dBm and their tones compress by
-0.18 dB, while at the outputs the IIP3 falls by 2.6 dB and the tones compress by 1.3 dB. The IM3
+0.19 dB, while at the outputs the IIP3 falls by 2.6 dB and the tones compress by 1.3 dB. The IM3
 at the outputs grows 3.8 dB/dB there, so above -20 dBm a tone its IIP3 no longer describes a
 third-order intercept. The input pair and its loads stay weakly nonlinear well past the point
 where the followers fail.

@@ -474,7 +474,12 @@ stability of the whole IP.
      - CI took 28 min on 8 cores and 189 CPU-min, above the 150 CPU-min aim, and no record said
        which bench cost what.
      - moderate
-     - CPU_FIX
+     - Every run prints its own processor time, which ``make cpu`` tables. The start benches run
+       their start-up on coarse steps and only the tone at a 20 ps limit, about 82 to 90 s a run
+       instead of 245 to 285 s, and they, the two-tone and the window sweep use the KLU solver.
+       No corner, row, seed or fault was dropped, and each bench's figures moved by less than its
+       own resolution (design notes). The mismatch samples, which the planted follower fault
+       reruns, are now the largest cost and are not cut.
      - ``make cpu`` (``runs/cpu.txt``), and CI's wall and CPU time in the README.
 
 Checked by the reviewer with no fault found: the centroids of each side and each replica weight,

@@ -122,8 +122,8 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
 - Gate settling (`runs/gate_settling.txt`, extracted, 2026-12-26): after a switch to linearity
   mode with 1 nF coupling, `gp` and `gn` settle within 1 mV in 139 us at tt and 165 us at ss_hot,
   and vg in 4.0 and 4.7 us.
-- Compression (`runs/compression.txt`, before the feed redraw): the input 1 dB compression point
-  is -12.50 dBm in gain mode and -11.41 dBm in linearity mode at tt. At -20 dBm a tone the core's
+- Compression (`runs/compression.txt`, extracted, 2026-12-26): the input 1 dB compression point
+  is -12.48 dBm in gain mode and -11.39 dBm in linearity mode at tt. At -20 dBm a tone the core's
   drains read an IIP3 of +4.1 dBm and the outputs -1.8 dBm, so the followers set the large-signal
   limit.
 - Crossings (`runs/crossings.txt`, extracted, 2026-12-26): at the five further crossings every
