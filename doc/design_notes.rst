@@ -498,6 +498,14 @@ The new feeds detuned the input
   2.5 um wide, the two source buses stand 2 um apart, and the MIMs are 26.5 um square instead of
   26.8 um, which gives 3.03 and 4.06 dB (``make parasitics``).
 
+Model point without a DC solution at one mismatch seed
+  ``make mismatch`` on the redrawn feeds lost sample 25 of the model's 30, whose linearity-mode
+  operating point fell back to a transient one, which the model refuses. The two-tone runs of
+  the same 30 seeds all ran, from -1.11 to +1.17 dBm. As in ``ac_linear`` at one crossing, a
+  guess of 0.85 V on vg_mirror beside those on vg, ``sa`` and ``sb`` lets the model's point deck
+  converge at every seed (``signoff sim`` of the ``mismatch`` bench, 30 seeds). The committed
+  mismatch record is still the one made before the feed redraw.
+
 Two-tone on the resistance netlist passed its time-out
   ``iip3_linear`` on the resistance-and-capacitance netlist had not finished after the bench's
   15 minutes. The configuration that ``make parasitics`` writes for those runs sets four times
