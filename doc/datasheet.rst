@@ -135,28 +135,28 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 16.44 dB
-     - 17.49 dB
-     - 18.02 dB
+     - 16.41 dB
+     - 17.46 dB
+     - 18.00 dB
      - ``make signoff``, ``ac_gain``, extracted
    * - Noise figure at 900 MHz
-     - 2.15 dB
-     - 3.02 dB
+     - 2.16 dB
+     - 3.03 dB
      - 4.06 dB
      - ``make signoff``, ``noise``, extracted
    * - Worst S11, 860 to 960 MHz
      - -18.33 dB
      - -18.33 dB
-     - -11.52 dB
+     - -11.58 dB
      - ``make signoff``, ``ac_gain``, extracted
    * - IIP3, two tones at 895 and 905 MHz
      -
-     - -1.55 dBm
+     - -1.52 dBm
      -
      - ``make signoff``, ``model`` bench, two-tone part, extracted, tt only
    * - IIP3 from the model
      -
-     - -1.14 dBm
+     - -1.11 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - Input 1 dB compression point, one tone at 900 MHz
@@ -180,27 +180,32 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 14.83 dB
-     - 16.11 dB
-     - 16.76 dB
+     - 14.79 dB
+     - 16.08 dB
+     - 16.75 dB
      - ``make signoff``, ``ac_linear``, extracted
+   * - Noise figure at 900 MHz
+     - 2.53 dB
+     - 3.55 dB
+     - 4.80 dB
+     - ``make signoff``, ``noise_linear``, extracted
    * - Worst S11, 860 to 960 MHz
-     - -16.28 dB
-     - -16.28 dB
-     - -10.65 dB
+     - -16.29 dB
+     - -16.29 dB
+     - -10.72 dB
      - ``make signoff``, ``ac_linear``, extracted
    * - IIP3, two tones at 895 and 905 MHz
-     - -1.31 dBm
-     - -0.49 dBm
-     - -0.03 dBm
+     - -1.30 dBm
+     - -0.46 dBm
+     - +0.01 dBm
      - ``make signoff``, ``iip3_linear``, extracted
    * - IIP3 from the model
      -
-     - -0.18 dBm
+     - -0.15 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - IIP3 of the worst of 30 mismatch samples, model
-     - -1.01 dBm
+     - -0.71 dBm
      -
      -
      - ``make signoff``, ``mismatch``, model on each sample's extracted sweeps, tt
@@ -208,7 +213,7 @@ amplifier.
      - -1.45 dBm
      -
      -
-     - ``make mismatch``, extracted, tt
+     - ``make mismatch``, extracted before the MIM feeds were redrawn, tt
    * - Input 1 dB compression point, one tone at 900 MHz
      -
      - -11.39 dBm
@@ -240,13 +245,13 @@ amplifier.
      -
      - ``make signoff``, ``power``, extracted, tt only
    * - Tone gain after a start from a dead supply
-     - 14.79 dB
-     - 16.05 dB
-     - 16.64 dB
+     - 14.76 dB
+     - 16.03 dB
+     - 16.63 dB
      - ``make signoff``, ``function``, extracted
    * - Servo start-up from a dead supply
      - 0.68 us
-     - 3.51 us
+     - 3.52 us
      - 6.06 us
      - ``make signoff``, ``function``, extracted
    * - Servo phase margin
@@ -523,7 +528,7 @@ tones again. That term has the sign of a negative gm3, so the input device alone
 where gm3 is positive enough to cancel it, about 40 mV below the servo's point at tt (the dotted
 curve).
 The followers add an IM3 of their own whose phase moves the whole amplifier's peak another 10 to
-20 mV lower. Because the peak is narrow and the servo's point spreads with mismatch (14.7 mV
+20 mV lower. Because the peak is narrow and the servo's point spreads with mismatch (15.1 mV
 sigma of vg over 30 samples on the present core), a servo aimed at the peak would gain a few dB, not the full 7 dB.
 
 The model
@@ -559,18 +564,19 @@ prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same
      - Two-tone on transistors
      - Model minus transistors
    * - Gain mode
-     - -1.14 dBm
-     - -1.55 dBm
+     - -1.11 dBm
+     - -1.52 dBm
      - +0.41 dB
    * - Linearity mode
-     - -0.18 dBm
-     - -0.49 dBm
+     - -0.15 dBm
+     - -0.46 dBm
      - +0.31 dB
 
-Over the 30 mismatch samples at tt (``make mismatch``, ``runs/mismatch.txt``), the model's IIP3
-lies between -1.01 and +0.45 dBm, and the two-tone IIP3 on transistors between -1.45 and
-+0.35 dBm. Seed by seed, the model minus the transistors lies between +0.09 and +0.45 dB, and
-both put the worst sample at seed 12.
+Over the 30 mismatch samples at tt the model's IIP3 lies between -0.71 and +1.01 dBm on the
+present core (``make signoff``, ``mismatch``). On the core before its MIM feeds were redrawn
+(``make mismatch``, ``runs/mismatch.txt``) the model gave -1.01 to +0.45 dBm and the two-tone IIP3
+on transistors -1.45 to +0.35 dBm, the model minus the transistors lay between +0.09 and
++0.45 dB seed by seed, and both put the worst sample at seed 12.
 
 The model leaves out the nonlinearity of the capacitances, of the cascodes and of the loads, and
 the input device's body-voltage swing through the source coil. It is a weak-nonlinearity model,

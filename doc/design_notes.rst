@@ -502,9 +502,15 @@ Model point without a DC solution at one mismatch seed
   ``make mismatch`` on the redrawn feeds lost sample 25 of the model's 30, whose linearity-mode
   operating point fell back to a transient one, which the model refuses. The two-tone runs of
   the same 30 seeds all ran, from -1.11 to +1.17 dBm. As in ``ac_linear`` at one crossing, a
-  guess of 0.85 V on vg_mirror beside those on vg, ``sa`` and ``sb`` lets the model's point deck
-  converge at every seed (``signoff sim`` of the ``mismatch`` bench, 30 seeds). The committed
-  mismatch record is still the one made before the feed redraw.
+  guess of 0.85 V on vg_mirror beside those on vg, ``sa`` and ``sb`` let the model's point deck
+  converge at every seed. The next CI then lost the planted follower fault: with the fault
+  applied, seed 3 fell back the same way, so the mismatch row had no value instead of a failing
+  one. A plain ngspice run of the same deck converged, because signoff starts ngspice with its
+  own start-up file (``ngbehavior=hsa`` among others), so such trials must run under
+  ``signoff sim``. Guesses near the servo's point (vg 0.82 V, ``sa`` and ``sb`` 1.49 V,
+  vg_mirror 0.87 V) and on the drains and outputs let all 30 faulted seeds converge, and the
+  row then fails at -13.4 to -10.8 dBm. The committed mismatch record is still the one made
+  before the feed redraw.
 
 Two-tone on the resistance netlist passed its time-out
   ``iip3_linear`` on the resistance-and-capacitance netlist had not finished after the bench's

@@ -45,25 +45,25 @@ electrical table for both modes and its curves.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| Gain mode, gain at 900 MHz | at least 11 dB | 17.49 dB | 16.44 dB (ss_cold_low_rc) | met, core extracted |
-| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.02 dB | 4.06 dB (ss_hot) | met, core extracted |
-| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -18.33 dB | -11.52 dB (ff_cold) | met, core extracted |
-| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.28 dB | -10.65 dB (ss_hot) | met, core extracted |
-| Linearity mode, gain at 900 MHz | at least 5 dB | 16.11 dB | 14.83 dB (ss_cold_low_rc) | met, core extracted |
-| Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.49 dBm | -1.31 dBm (ss_hot) | met, core extracted |
-| Linearity mode, IIP3 of the worst of 30 mismatch samples | at least -8 dBm | -1.01 dBm (seed 12) | tt only | met, model on the extracted core |
+| Gain mode, gain at 900 MHz | at least 11 dB | 17.46 dB | 16.41 dB (ss_cold_low_rc) | met, core extracted |
+| Gain mode, noise figure at 900 MHz | at most 5 dB | 3.03 dB | 4.06 dB (ss_hot) | met, core extracted |
+| Gain mode, worst S11, 860 to 960 MHz | at most -7 dB | -18.33 dB | -11.58 dB (ff_cold) | met, core extracted |
+| Linearity mode, worst S11, 860 to 960 MHz | at most -7 dB | -16.29 dB | -10.72 dB (ss_hot) | met, core extracted |
+| Linearity mode, gain at 900 MHz | at least 5 dB | 16.08 dB | 14.79 dB (ss_cold_low_rc) | met, core extracted |
+| Linearity mode, IIP3 (two-tone) | at least -7 dBm | -0.46 dBm | -1.30 dBm (ss_hot) | met, core extracted |
+| Linearity mode, IIP3 of the worst of 30 mismatch samples | at least -8 dBm | -0.71 dBm (seed 11) | tt only | met, model on the extracted core |
 | Power, gain mode | at most 24 mW | 19.27 mW | tt only | met, core extracted |
 | Power, linearity mode | at most 24 mW | 19.07 mW | tt only | met, core extracted |
 | Model IIP3 minus two-tone IIP3, gain mode | within 3 dB | +0.41 dB | tt only | met, model and transistors on the extracted core |
 | Model IIP3 minus two-tone IIP3, linearity mode | within 3 dB | +0.31 dB | tt only | met, model and transistors on the extracted core |
-| Whole IP from a dead supply, tone gain | at least 5 dB | 16.05 dB | 14.79 dB (ss_cold_low_rc) | met, core extracted |
-| Servo start-up time | at most 20 us | 3.51 us | 6.06 us (ss_cold_low_rc) | met, core extracted |
+| Whole IP from a dead supply, tone gain | at least 5 dB | 16.03 dB | 14.76 dB (ss_cold_low_rc) | met, core extracted |
+| Servo start-up time | at most 20 us | 3.52 us | 6.06 us (ss_cold_low_rc) | met, core extracted |
 | Servo phase margin | at least 45 deg | 78.3 deg | 76.3 deg (ss_cold) | met, core extracted |
-| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | -0.49 dBm | | met, core extracted |
-| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.02 dB | | met, core extracted |
+| Stretch: linearity-mode IIP3 at tt | at least -3 dBm | -0.46 dBm | | met, core extracted |
+| Stretch: gain-mode noise figure at tt | at most 3.5 dB | 3.03 dB | | met, core extracted |
 
-The configuration adds four rows of its own, for servo cases that the specification does not name.
-They come from the same run.
+The configuration adds five rows of its own, for servo cases and a noise figure that the
+specification does not name. They come from the same run.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -71,6 +71,11 @@ They come from the same run.
 | Servo settling, vg released from the lower rail | at most 20 us | 3.7 us | 7.4 us (ff_hot) | met, core extracted |
 | Servo settling after a switch to linearity mode at 5 us | at most 25 us | 8.5 us | 11.6 us (ss_cold_low_rc) | met, core extracted |
 | Depth of the one null below vg_mirror, open loop | 0 to 300 mV | 58.2 mV | 47.4 to 66.3 mV | met, core extracted |
+| Linearity mode, noise figure at 900 MHz | at most 5 dB | 3.55 dB | 4.80 dB (ss_hot) | met, core extracted |
+
+The sign-off extracts capacitance only. With wire and gate resistance extracted as well, the
+linearity-mode noise figure reads 5.10 dB at ss_hot and the gain-mode one 4.31 dB (`make parasitics`),
+so the first exceeds its row's 5 dB there. Both penalties are listed in `signoff/pending`.
 
 The drawn core has a sign-off of its own, `signoff run signoff/lna_core.toml` in the same run. It
 ends in SIGNOFF PASS. Magic and KLayout find no DRC error, netgen matches 66 devices and 16 ports,
