@@ -81,8 +81,8 @@ routb outb outn 1e12
 
 * Start near the servo's point and the follower levels. With the redrawn feeds, guesses on
 * vg, sa and sb alone left one mismatch seed without a DC solution in linearity mode, and
-* with the planted follower fault three more seeds.
-.nodeset v(vg)=0.82 v(xdut.sa)=1.49 v(xdut.sb)=1.49 v(xdut.vg_mirror)=0.87 v(xdut.dp)=1.05 v(xdut.dn)=1.05 v(outp)=0.72 v(outn)=0.72
+* without the drain and output guesses the planted follower fault left another.
+.nodeset v(vg)=0.8 v(xdut.sa)=1.5 v(xdut.sb)=1.5 v(xdut.vg_mirror)=0.85 v(xdut.dp)=1.05 v(xdut.dn)=1.05 v(outp)=0.72 v(outn)=0.72
 
 .save v(vdd) v(outp) v(outn) v(vg) v(xdut.vg_mirror) v(xdut.sa) v(xdut.sb)
 + v(xdut.gp) v(xdut.sp) v(xdut.xcore.m1a_d) v(xdut.gn) v(xdut.sn) v(xdut.xcore.m1b_d)

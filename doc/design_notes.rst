@@ -507,10 +507,12 @@ Model point without a DC solution at one mismatch seed
   applied, seed 3 fell back the same way, so the mismatch row had no value instead of a failing
   one. A plain ngspice run of the same deck converged, because signoff starts ngspice with its
   own start-up file (``ngbehavior=hsa`` among others), so such trials must run under
-  ``signoff sim``. Guesses near the servo's point (vg 0.82 V, ``sa`` and ``sb`` 1.49 V,
-  vg_mirror 0.87 V) and on the drains and outputs let all 30 faulted seeds converge, and the
-  row then fails at -13.4 to -10.8 dBm. The committed mismatch record is still the one made
-  before the feed redraw.
+  ``signoff sim``. Guesses closer to the servo's point (vg 0.82 V, ``sa`` and ``sb`` 1.49 V,
+  vg_mirror 0.87 V) with guesses on the drains (1.05 V) and outputs (0.72 V) saved the faulted
+  seeds but lost seed 25 without the fault. The first guesses with those on the drains and
+  outputs let all 30 seeds converge both ways (``signoff sim`` of the ``mismatch`` bench, 30 seeds
+  each): without the fault the worst seed reads -0.71 dBm, and with it the row fails at -13.4 to
+  -10.8 dBm. The committed mismatch record is still the one made before the feed redraw.
 
 Two-tone on the resistance netlist passed its time-out
   ``iip3_linear`` on the resistance-and-capacitance netlist had not finished after the bench's
