@@ -460,7 +460,7 @@ Layout
 ------
 
 The core is drawn by ``layout/lna_core.tcl`` with Magic's SKY130 device generators and covers
-AREA_UM2 um2. The input pair and the replica quad are 32 identical units of four 2.5 um fingers in
+15533 um2 (``signoff run signoff/lna_core.toml``, LVS). The input pair and the replica quad are 32 identical units of four 2.5 um fingers in
 one row, 12 a side and eight replicas, each unit in its own strip with a dummy gate at each end,
 so that every finger sees the same diffusion edges. Side a, side b and the two replica sums have
 their centroids at the row's centre, and the single +3d and -3d units sit half a pitch either

@@ -79,7 +79,7 @@ so the first exceeds its row's 5 dB there. Both penalties are listed in `signoff
 
 The drawn core has a sign-off of its own, `signoff run signoff/lna_core.toml` in the same run. It
 ends in SIGNOFF PASS. Magic and KLayout find no DRC error, netgen matches 66 devices and 16 ports,
-the core covers 14753 um2, and the planted gate strap on a wrong tap fails LVS. Its row, the gate
+the core covers 15533 um2, and the planted gate strap on a wrong tap fails LVS. Its row, the gate
 bias at which the replica sums balance with the taps driven at 80 mV steps, reads 0.783 to
 0.889 V over the five corners on the extracted core (0.785 to 0.882 V on the schematic) against
 the project's own bounds of 0.70 to 0.93 V. The core is one row of 32 identical units of four 2.5 um fingers, the input pair's 24
@@ -112,7 +112,8 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   F - 1 = 1.30 in gain mode and 0.88 of 1.69 in linearity mode, the loads 0.22 and 0.33, the gate
   coils 0.22 in both, and the followers with their sinks 0.14 and 0.19. The kit's model gives the
   input device a gamma of 1.9 to 2.0 at 3 mA.
-- Processor time (`runs/cpu.txt`, from the CI run named below): CPU_NOTE
+- Processor time: `make cpu` tables every run of the last `make signoff`; no record of a complete
+  sign-off of the present core is committed yet.
 - Mismatch (`runs/mismatch.txt`, before the feed redraw): over 30 fixed seeds at tt the two-tone
   IIP3 on the extracted core lies between -1.45 and +0.35 dBm, the model's IIP3 between -1.01 and
   +0.45 dBm, and the model minus the transistors between +0.09 and +0.45 dB seed by seed. The
@@ -155,10 +156,11 @@ everything that failed is listed in `signoff/pending`.
 
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
 `signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). Start it in
-the background, because the extracted two-tone runs take about 4 CPU minutes each. On 8 cores
-`.ci/run` took 28 minutes and 189 CPU minutes on 2026-12-26, so a 2-core machine needs about
-95 minutes. The redrawn core's larger extracted netlist made every transient slower, and the
-CPU time is above the 150 minutes aimed at:
+the background, because the extracted two-tone runs take about 6 CPU minutes each. On 8 cores
+`.ci/run` took 22.4 minutes and 137.7 CPU minutes (user and system) on 2026-12-26, for a run of
+the present core that stopped at the planted follower fault, before `signoff/lna_core.toml`,
+which takes about a minute more. The design notes ("Model point without a DC solution at one
+mismatch seed") give that run's result and the change made after it:
 
     make signoff
 
