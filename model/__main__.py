@@ -90,6 +90,18 @@ def gate_bias(directory, header, netlist, offsets_mv):
     return figures
 
 
+def fit_record(directory, header, netlist):
+    """Fit quality of both devices at both modes' points, for the bounds in model.fit."""
+    figures = {}
+    for mode in ("gain", "linearity"):
+        folder = bench.point_folder(directory, f"point_{mode}", header, netlist, mode)
+        bench.run(folder)
+        for name, value in predict(folder).fit_figures().items():
+            figures[f"{mode}_{name}"] = value
+        say(f"model: {mode} mode point done, input misfit {figures[f'{mode}_input_residual']:.3g} of the span")
+    return figures
+
+
 def forced_gate(folder):
     try:
         table = read_wrdata(folder / "forced_op.txt", real_names=("vg",), min_rows=1)
@@ -100,7 +112,7 @@ def forced_gate(folder):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="model")
-    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias"))
+    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias", "fit"))
     parser.add_argument("--offsets", default="-100,-75,-60,-50,-40,-25,0,25,50", help="gate-bias offsets in mV")
     arguments = parser.parse_args(argv)
 
@@ -110,6 +122,8 @@ def main(argv):
             figures = agreement(directory, header, netlist)
         elif arguments.command == "mismatch":
             figures = mismatch(directory, header, netlist)
+        elif arguments.command == "fit":
+            figures = fit_record(directory, header, netlist)
         else:
             offsets = [int(value) for value in arguments.offsets.split(",")]
             figures = gate_bias(directory, header, netlist, offsets)

@@ -16,6 +16,17 @@ FIT = {
     "output": (6, 4, 0.14, 0.16),
 }
 
+# Bounds on the fit's quality, as fractions of the current's span in the window
+# The real sweeps at the six sign-off corners in both modes and two mismatch seeds
+# at tt (make model-fit) reach 1.3e-4, 5.7e-6 and 1.5e-4 on the input device and
+# 1.9e-4, 3.9e-5 and 1.9e-4 on the output stage, all in gain mode or at ss_cold.
+# Each bound is two to three times that. Their misfit is smooth, mostly the
+# drain's third degree, so noise shows in the scatter well before the misfit.
+QUALITY_BOUND = {
+    "input": {"residual": 3e-4, "scatter": 2e-5, "error": 3e-4},
+    "output": {"residual": 4e-4, "scatter": 1e-4, "error": 4e-4},
+}
+
 
 @dataclass
 class Coefficients:
@@ -50,7 +61,41 @@ TERMS = {
 }
 
 
+@dataclass
+class Fit:
+    """Coefficients and the figures of the fit's quality.
+
+    held is the worst distance (V) of a held control from its level. residual[name]
+    is a sweep's RMS misfit and scatter[name] the RMS of its second differences over
+    sqrt(6), which is the misfit's own RMS for white noise. Both and scaled_error[term],
+    the error of the term's current at the window's edge, are fractions of the
+    current's span in the window. error[term] is in the term's own unit.
+    """
+
+    coefficients: Coefficients
+    held: float
+    span: float
+    residual: dict
+    scatter: dict
+    error: dict
+    scaled_error: dict
+
+    def worst_residual(self):
+        return max(self.residual.items(), key=lambda item: item[1])
+
+    def worst_scatter(self):
+        return max(self.scatter.items(), key=lambda item: item[1])
+
+    def worst_error(self):
+        return max(self.scaled_error.items(), key=lambda item: item[1])
+
+
 def fit(sweeps):
+    """Taylor coefficients of a device, from a fit that passed its quality bounds."""
+    return fit_sweeps(sweeps).coefficients
+
+
+def fit_sweeps(sweeps):
     """Least-squares polynomial in the two controls about the point, read as Taylor coefficients."""
     degree, second_degree, first_window, second_window = FIT[sweeps.kind.name]
     x = sweeps.first - sweeps.point.first
@@ -71,9 +116,30 @@ def fit(sweeps):
     scaled_y = y[inside] / second_window
     powers = [(i, j) for i in range(degree + 1) for j in range(second_degree + 1) if i + j <= degree]
     basis = np.column_stack([scaled_x**i * scaled_y**j for i, j in powers])
-    solution, _, rank, _ = np.linalg.lstsq(basis, sweeps.current[inside], rcond=None)
+    current = sweeps.current[inside]
+    solution, _, rank, _ = np.linalg.lstsq(basis, current, rcond=None)
     if rank < len(powers):
         raise ModelError(f"the {sweeps.kind.name} sweeps fix only {rank} of {len(powers)} fit terms")
+
+    # Misfit of each sweep and standard error of each term, against the current's span
+    span = float(current.max() - current.min())
+    if not span > 0:
+        raise ModelError(f"the {sweeps.kind.name} sweeps carry one current throughout the window")
+    misfit = current - basis @ solution
+    sweep = sweeps.sweep[inside]
+    residual = {}
+    scatter = {}
+    for index, name in enumerate(sweeps.names):
+        own = misfit[sweep == index]
+        if own.size < 3:
+            raise ModelError(f"sweep {name} has {own.size} samples in the {sweeps.kind.name} fit window")
+        residual[name] = float(np.sqrt(np.mean(own**2))) / span
+
+        # Sample-to-sample scatter, which a smooth misfit does not have and noise does
+        scatter[name] = float(np.sqrt(np.mean(np.diff(own, 2) ** 2) / 6)) / span
+    variance = float(misfit @ misfit) / (len(current) - len(powers))
+    scaled = np.sqrt(variance * np.diag(np.linalg.inv(basis.T @ basis)))
+    scaled_error = dict(zip(powers, scaled))
 
     coefficient = {power: value / first_window ** power[0] / second_window ** power[1]
                    for power, value in zip(powers, solution)}
@@ -89,4 +155,39 @@ def fit(sweeps):
     result = Coefficients(**{name: float(coefficient[power]) for name, power in TERMS.items()})
     if not result.gm1 > 0:
         raise ModelError(f"{sweeps.kind.name} gm1 is {result.gm1:.4g} S: the device is not conducting at the point")
-    return result
+    found = Fit(
+        coefficients=result,
+        held=sweeps.held,
+        span=span,
+        residual=residual,
+        scatter=scatter,
+        error={name: float(scaled_error[power] / first_window ** power[0] / second_window ** power[1])
+               for name, power in TERMS.items()},
+        scaled_error={name: float(scaled_error[power]) / span for name, power in TERMS.items()},
+    )
+    check_quality(sweeps, found)
+    return found
+
+
+def check_quality(sweeps, found):
+    """Fail, naming the sweep, when the fit misses the sweeps by more than the real ones ever did."""
+    bound = QUALITY_BOUND[sweeps.kind.name]
+    name, residual = found.worst_residual()
+    if residual > bound["residual"]:
+        raise ModelError(
+            f"sweep {name} misses the {sweeps.kind.name} fit by {residual:.3g} RMS of the current's span "
+            f"(bound {bound['residual']:g}): garbled, or not this device's law"
+        )
+    name, scatter = found.worst_scatter()
+    if scatter > bound["scatter"]:
+        raise ModelError(
+            f"sweep {name} scatters about the {sweeps.kind.name} fit by {scatter:.3g} of the current's span "
+            f"from sample to sample (bound {bound['scatter']:g}): noisy"
+        )
+    term, error = found.worst_error()
+    if error > bound["error"]:
+        name, _ = found.worst_residual()
+        raise ModelError(
+            f"the {sweeps.kind.name} fit leaves {term} with a standard error of {error:.3g} of the current's span "
+            f"at the window's edge (bound {bound['error']:g}); sweep {name} misses it most"
+        )

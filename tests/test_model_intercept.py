@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from model.common import PRODUCTS_HZ, SPACING_HZ, TONES_HZ, available_dbm
+from model.common import PRODUCTS_HZ, SPACING_HZ, TONES_HZ
 from model.fit import Coefficients
 from model.intercept import Products, products
 from model_cases import single_device_network, two_tone_levels
@@ -15,6 +15,11 @@ GATE_ONLY = Coefficients(gm1=0.02, gm2=0.06, gm3=-0.05)
 AMPLITUDE = 0.01
 # Tones at 895 and 905 MHz repeat together every 200 ns
 WINDOW = 2.0 / SPACING_HZ
+
+
+def available_dbm(emf):
+    """Available power of a peak EMF into a matched 100 Ohm load, (emf/2)^2 / 2R, in dBm."""
+    return 10 * math.log10((emf / 2) ** 2 / 200 / 1e-3)
 
 
 def brute_force_iip3(levels):

@@ -11,3 +11,7 @@ the layout that signoff 1.6c gives: run folders with `run.log`, `post.log` and `
 `.cmd` file beside each, a fault's nested sign-off run, and a command's own deck folder. Each deck
 log ends with the lines that the benches print, `cpu: ngspice status` and ngspice's
 `/proc/PID/stat`, with chosen user and system ticks.
+
+`model/` holds real sweeps of the model's point deck, half a only, for the fit's quality
+bounds. `tt_linearity` (input device and output stage) and `ss_cold_low_rc_gain` (input device)
+were written by `make model-fit` at those corners, core extracted, with `device_op.txt` whole.
