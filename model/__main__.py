@@ -140,6 +140,18 @@ def servo_gate(folder):
     return float(table["vg"][0])
 
 
+def fit_record(directory, header, netlist):
+    """Fit quality of both devices at both modes' points, for the bounds in model.fit."""
+    figures = {}
+    for mode in ("gain", "linearity"):
+        folder = bench.point_folder(directory, f"point_{mode}", header, netlist, mode)
+        bench.run(folder)
+        for name, value in predict(folder).fit_figures().items():
+            figures[f"{mode}_{name}"] = value
+        say(f"model: {mode} mode point done, input misfit {figures[f'{mode}_input_residual']:.3g} of the span")
+    return figures
+
+
 def forced_gate(folder):
     try:
         table = read_wrdata(folder / "forced_op.txt", real_names=("vg",), min_rows=1)
@@ -163,7 +175,7 @@ def run_part():
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="model")
-    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias", "peak-search"))
+    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias", "peak-search", "fit"))
     parser.add_argument("--offsets", default="-100,-75,-60,-50,-40,-25,0,25,50",
                         help="gate-bias offsets in mV, a comma list or low:high:step")
     parser.add_argument("--parts", type=int, default=1,
@@ -178,6 +190,8 @@ def main(argv):
             figures = agreement(directory, header, netlist)
         elif arguments.command == "mismatch":
             figures = mismatch(directory, header, netlist)
+        elif arguments.command == "fit":
+            figures = fit_record(directory, header, netlist)
         elif arguments.command == "gate-bias":
             offsets = peak.offsets_mv(arguments.offsets)
             if arguments.parts > 1:
