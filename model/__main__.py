@@ -9,6 +9,7 @@ from measure.files import read_wrdata
 from model import bench
 from model.common import ModelError
 from model.predict import predict
+from model.split import first_control_only, split
 
 
 def say(message):
@@ -72,6 +73,31 @@ def mismatch(directory, header, netlist):
     return {"vg_v": point["vg_v"], "null_error_mv": point["null_error_mv"], "iip3_dbm": prediction.iip3_dbm}
 
 
+def im3_split(directory, header, netlist):
+    """Each device's product at the output at the closed servo's point, and the intercepts it gives."""
+    folder = bench.point_folder(directory, "point_linearity", header, netlist, "linearity")
+    bench.run(folder)
+    try:
+        point = servo.read_point(folder)
+    except MeasureError as error:
+        raise ModelError(f"servo point: {error}") from None
+    prediction = predict(folder)
+    shares = split(prediction.coefficients, prediction.network)
+    figures = {"vg_v": point["vg_v"], "null_error_mv": point["null_error_mv"], **shares.figures()}
+
+    # Check that the split adds up to the model's intercept
+    if abs(figures["model_iip3_dbm"] - prediction.iip3_dbm) > 1e-9:
+        raise ModelError(f"the split gives {figures['model_iip3_dbm']:.6g} dBm, the model {prediction.iip3_dbm:.6g} dBm")
+
+    # Fit the input device alone, and keep the follower's gate-source terms alone
+    figures["input_only_iip3_dbm"] = predict(folder, devices=("input",)).iip3_dbm
+    gate_only = split(first_control_only(prediction.coefficients, "output"), prediction.network)
+    figures["output_gate_terms_iip3_dbm"] = gate_only.iip3_dbm(("output",))
+    say(f"model: split done, model IIP3 {figures['model_iip3_dbm']:.2f} dBm, input device "
+        f"{figures['input_iip3_dbm']:.2f} dBm, output device {figures['output_iip3_dbm']:.2f} dBm")
+    return figures
+
+
 def gate_bias(directory, header, netlist, offsets_mv):
     """Model IIP3 with vg forced open loop at offsets from the servo's point, also in gate_bias.csv."""
     figures = {}
@@ -100,7 +126,7 @@ def forced_gate(folder):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="model")
-    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias"))
+    parser.add_argument("command", choices=("agreement", "mismatch", "gate-bias", "split"))
     parser.add_argument("--offsets", default="-100,-75,-60,-50,-40,-25,0,25,50", help="gate-bias offsets in mV")
     arguments = parser.parse_args(argv)
 
@@ -110,6 +136,8 @@ def main(argv):
             figures = agreement(directory, header, netlist)
         elif arguments.command == "mismatch":
             figures = mismatch(directory, header, netlist)
+        elif arguments.command == "split":
+            figures = im3_split(directory, header, netlist)
         else:
             offsets = [int(value) for value in arguments.offsets.split(",")]
             figures = gate_bias(directory, header, netlist, offsets)

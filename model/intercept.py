@@ -67,18 +67,19 @@ class Products:
         return decibels(product * emf_amplitude**2 / tone)
 
 
-def products(coefficients, network):
-    """Output tones and products, per volt of source EMF, of the differential pair.
+def device_products(coefficients, network):
+    """Each device's own product at the differential output, per volt of source EMF.
 
     coefficients[half][device] holds each device's own fit. The products of the
     two halves reach the differential output as a differential injection at each
     device. The response at w_main - w_other is the conjugate of the one at the
-    positive tone spacing when w_main is the lower tone.
+    positive tone spacing when w_main is the lower tone. The result maps each
+    product frequency to {device: phasor}, whose sum is the output's product.
     """
     low_hz, high_hz = TONES_HZ
     pairs = {2 * low_hz - high_hz: (low_hz, high_hz), 2 * high_hz - low_hz: (high_hz, low_hz)}
 
-    product = {}
+    by_device = {}
     for product_hz, (main_hz, other_hz) in pairs.items():
         currents = {}
         for half, devices in coefficients.items():
@@ -89,7 +90,14 @@ def products(coefficients, network):
             main = {d: network.first[half][d][main_hz] for d in devices}
             other = {d: network.first[half][d][other_hz] for d in devices}
             currents[half] = product_currents(devices, main, other, spacing, double)
-        product[product_hz] = sum(network.inject[d][product_hz] * (currents["a"][d] - currents["b"][d]) / 2
-                                  for d in currents["a"])
+        by_device[product_hz] = {d: network.inject[d][product_hz] * (currents["a"][d] - currents["b"][d]) / 2
+                                 for d in currents["a"]}
+    return by_device
+
+
+def products(coefficients, network):
+    """Output tones and products, per volt of source EMF, of the differential pair."""
+    by_device = device_products(coefficients, network)
+    product = {f: sum(values.values()) for f, values in by_device.items()}
     tone = {f: network.output[f] for f in TONES_HZ}
     return Products(tone=tone, product=product)

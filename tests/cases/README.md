@@ -11,3 +11,8 @@ the layout that signoff 1.6c gives: run folders with `run.log`, `post.log` and `
 `.cmd` file beside each, a fault's nested sign-off run, and a command's own deck folder. Each deck
 log ends with the lines that the benches print, `cpu: ngspice status` and ngspice's
 `/proc/PID/stat`, with chosen user and system ticks.
+
+`im3_split/` holds `signoff sim` summaries for the IM3 split table, written by hand in the form that
+signoff 1.6c prints: the model's split at two corners (`split.txt`), the two-tone bench at the same
+corners (`two_tone.txt`), and three follower variants (`x1.txt`, `x1.5.txt`, `x2.txt`) with chosen
+figures, so that one variant misses the 1 dB aim and two meet it at different currents.
