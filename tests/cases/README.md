@@ -15,3 +15,8 @@ log ends with the lines that the benches print, `cpu: ngspice status` and ngspic
 `model/` holds real sweeps of the model's point deck, half a only, for the fit's quality
 bounds. `tt_linearity` (input device and output stage) and `ss_cold_low_rc_gain` (input device)
 were written by `make model-fit` at those corners, core extracted, with `device_op.txt` whole.
+
+`im3_split/` holds `signoff sim` summaries for the IM3 split table, written by hand in the form that
+signoff 1.6c prints: the model's split at two corners (`split.txt`), the two-tone bench at the same
+corners (`two_tone.txt`), and three follower variants (`x1.txt`, `x1.5.txt`, `x2.txt`) with chosen
+figures, so that one variant misses the 1 dB aim and two meet it at different currents.
