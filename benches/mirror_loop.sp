@@ -18,8 +18,8 @@ xlgp inp gp coil l=16n
 xlgn inn gn coil l=16n
 xlsp sp vss coil l=3.2n
 xlsn sn vss coil l=3.2n
-xbufp dp outp ib_buf vdd vss buffer
-xbufn dn outn ib_buf vdd vss buffer
+xbufp dp outp ib_buf en enb vdd vss buffer
+xbufn dn outn ib_buf en enb vdd vss buffer
 xbias iref vbias gp gn vg_mirror iclamp vcas ib_buf ib_ladder ib_ota vdd vss bias
 xmode mode vg_mirror iclamp vg vbias vcas vcasr en enb vdd vss mode_switch
 xladder vg t3p t1p t1n t3n ib_ladder en enb vdd vss servo_ladder
@@ -47,8 +47,8 @@ cw_iclamp iclamp vss 6f
 cw_ib_buf ib_buf vss 15f
 cw_ib_ladder ib_ladder vss 6f
 cw_ib_ota ib_ota vss 6f
-cw_en en vss 10f
-cw_enb enb vss 10f
+cw_en en vss 25f
+cw_enb enb vss 25f
 cw_mode mode vss 10f
 cw_iref iref vss 10f
 .ends cisna_mirror_open

@@ -27,8 +27,8 @@ xlsp sp vss coil l=3.2n
 xlsn sn vss coil l=3.2n
 
 * Followers
-xbufp dp outp ib_buf vdd vss buffer
-xbufn dn outn ib_buf vdd vss buffer
+xbufp dp outp ib_buf en enb vdd vss buffer
+xbufn dn outn ib_buf en enb vdd vss buffer
 
 * Bias and mode
 xbias iref vbias gp gn vg_mirror iclamp vcas ib_buf ib_ladder ib_ota vdd vss bias
@@ -94,9 +94,9 @@ cw_ib_buf ib_buf vss 15f
 cw_ib_ladder ib_ladder vss 6f
 cw_ib_ota ib_ota vss 6f
 
-* Mode switch to the ladder and the OTA, 100 um
-cw_en en vss 10f
-cw_enb enb vss 10f
+* Mode switch to the ladder, the OTA and both followers, 250 um
+cw_en en vss 25f
+cw_enb enb vss 25f
 
 * Pins to the mode switch and the bias block, 100 um
 cw_mode mode vss 10f

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BUFFER = ROOT / "circuits" / "buffer.spice"
 FOLLOWER = re.compile(r"(?m)^xmf .*$")
-SINK = re.compile(r"(?m)^xms\d+ .*$")
+SINK = re.compile(r"(?m)^xms\d+ out ibias .*$")
 
 
 def report(message):

@@ -38,8 +38,9 @@ def test_sink_devices_repeat_the_product_device(tmp_path):
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "buffer.spice").read_text()
     lines = devices(text)
-    assert lines[2:] == [f"xms{index} {SINK}" for index in range(1, 6)]
+    assert [line for line in lines if line.startswith("xms")] == [f"xms{index} {SINK}" for index in range(1, 6)]
     assert lines[:2] == devices(BUFFER.read_text())[:2]
+    assert lines[-1] == devices(BUFFER.read_text())[-1] and lines[-1].startswith("xmlin ")
 
 
 def test_wider_follower_and_body_tie(tmp_path):
