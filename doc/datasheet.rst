@@ -7,7 +7,8 @@ res_high_po load, followed by a low-VT source follower that drives your mixer in
 between two gate biases with the static pin ``mode``. In gain mode a cascoded mirror from your
 100 uA reference sets 3.0 mA in each input device. In linearity mode a replica servo holds the
 input pair at the null of its third-order transconductance gm3 over process, supply and
-temperature, and the IP draws slightly less power.
+temperature, and each follower's sink takes half again its current, so that the followers add
+less of their own distortion. The IP then draws about 3 mW more.
 
 Block diagram
 -------------
@@ -294,14 +295,14 @@ extracted):
 Large signals
 -------------
 
-The followers limit the large-signal range in both modes. Each follower's sink carries
-1.75 mA, while at 900 MHz the 1 pF and 2 kOhm load draws about 2 mA at 0.35 V peak (a hand
-estimate), so on the falling half of a large swing the follower runs out of current. With a
-single tone at 900 MHz the gain falls 1 dB below its small-signal value at -12.48 dBm in gain
-mode and at -11.39 dBm in linearity mode, where the differential output peaks at 0.71 and
-0.68 V (``make compression``, ``runs/compression.txt``, extracted, tt). Each gain is read from an
-FFT over 18 periods after 100 ns of settling, and the 18 periods before them must give the same
-gain within 0.01 dB.
+The followers limit the large-signal range in both modes. Each follower's sink carries 1.75 mA
+in gain mode and 2.6 mA in linearity mode, where a third sink unit is switched in, while at
+900 MHz the 1 pF and 2 kOhm load draws about 2 mA at 0.35 V peak (a hand estimate), so on the
+falling half of a large swing the follower runs out of current. With a single tone at 900 MHz
+the gain falls 1 dB below its small-signal value at -12.59 dBm in gain mode and at -9.74 dBm in
+linearity mode, where the differential output peaks at 0.70 and 0.82 V (``make compression``,
+``runs/compression.txt``, extracted, tt). Each gain is read from an FFT over 18 periods after
+100 ns of settling, and the 18 periods before them must give the same gain within 0.01 dB.
 
 .. list-table:: Gain against the level of one tone at 900 MHz, tt
    :header-rows: 1
@@ -313,40 +314,40 @@ gain within 0.01 dB.
      - Gain, linearity mode
      - Compression, linearity mode
    * - -40 dBm
-     - 17.45 dB
+     - 17.44 dB
      - 0.00 dB
-     - 16.07 dB
+     - 16.02 dB
      - 0.00 dB
    * - -20 dBm
      - 17.34 dB
-     - 0.10 dB
-     - 15.99 dB
-     - 0.08 dB
+     - 0.11 dB
+     - 15.96 dB
+     - 0.06 dB
    * - -15 dBm
-     - 17.02 dB
-     - 0.43 dB
-     - 15.77 dB
-     - 0.30 dB
+     - 17.00 dB
+     - 0.44 dB
+     - 15.82 dB
+     - 0.20 dB
    * - -13 dBm
-     - 16.62 dB
-     - 0.83 dB
-     - 15.51 dB
-     - 0.56 dB
+     - 16.58 dB
+     - 0.86 dB
+     - 15.68 dB
+     - 0.34 dB
    * - -12 dBm
-     - 16.27 dB
-     - 1.18 dB
-     - 15.28 dB
-     - 0.80 dB
+     - 16.22 dB
+     - 1.22 dB
+     - 15.56 dB
+     - 0.46 dB
    * - -11 dBm
-     - 15.81 dB
-     - 1.64 dB
-     - 14.93 dB
-     - 1.15 dB
+     - 15.75 dB
+     - 1.69 dB
+     - 15.39 dB
+     - 0.63 dB
    * - -10 dBm
-     - 15.24 dB
-     - 2.21 dB
-     - 14.44 dB
-     - 1.63 dB
+     - 15.17 dB
+     - 2.27 dB
+     - 15.12 dB
+     - 0.90 dB
 
 Two tones at 895 and 905 MHz in linearity mode, read both at the core's drains (``dp`` minus
 ``dn``) and at the outputs, show where the distortion arises (``make compression``,
@@ -364,25 +365,32 @@ Two tones at 895 and 905 MHz in linearity mode, read both at the core's drains (
      - IM3, outputs
      - IIP3, outputs
    * - -20 dBm
-     - 17.35 dB
-     - -48.26 dBc
-     - 4.13 dBm
-     - 15.74 dB
-     - -36.42 dBc
-     - -1.79 dBm
+     - 17.33 dB
+     - -48.42 dBc
+     - 4.21 dBm
+     - 15.79 dB
+     - -41.17 dBc
+     - 0.58 dBm
    * - -15 dBm
-     - 17.16 dB
-     - -38.11 dBc
-     - 4.06 dBm
-     - 14.49 dB
-     - -21.14 dBc
-     - -4.43 dBm
+     - 17.15 dB
+     - -38.73 dBc
+     - 4.36 dBm
+     - 15.10 dB
+     - -26.23 dBc
+     - -1.88 dBm
 
-From -20 to -15 dBm a tone the drains' IIP3 stays near +4.1 dBm and their tones compress by
-0.19 dB, while at the outputs the IIP3 falls by 2.6 dB and the tones compress by 1.3 dB. The IM3
-at the outputs grows 3.8 dB/dB there, so above -20 dBm a tone its IIP3 no longer describes a
+From -20 to -15 dBm a tone the drains' IIP3 stays near +4.3 dBm and their tones compress by
+0.18 dB, while at the outputs the IIP3 falls by 2.5 dB and the tones compress by 0.7 dB. The IM3
+at the outputs grows 3.9 dB/dB there, so above -20 dBm a tone its IIP3 no longer describes a
 third-order intercept. The input pair and its loads stay weakly nonlinear well past the point
 where the followers fail.
+
+At the servo's point the followers' product at the outputs is 0.2 to 7.3 dB above the input
+pair's at the five corners, and the two add at 40 to 53 degrees (``make im3-split``,
+``runs/im3_split.txt``, model on the extracted core, made before the third sink unit was added).
+More sink current helps until the follower's own gate-source nonlinearity dominates, near twice
+the gain-mode current, which would cost more than the 24 mW allowed. The third sink unit in
+linearity mode raised the IIP3 by 1.5 dB at tt for 3.2 mW.
 
 Wire loads and input match
 --------------------------
@@ -553,7 +561,46 @@ the whole circuit at the same point gives each device's controls at the tones, t
 between the devices at the tone spacing and at twice the tones, and each device's transfer to the
 output. The third-order products then follow by nonlinear currents, with the second-order currents
 returned through the whole input network, the source coil and the output node. The bench also
-prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same section.
+prints the input device's HD2, HD3 and VIP3 by eqs. (4), (5) and (7) of the same section, with
+eq. (5)'s gd3 term signed for an inverting drain, and HD2 and HD3 into the load with the cross
+terms and the second-order drain swing mixed again (``hd2_load_dbc``, ``hd3_load_dbc``). Near
+the gm3 null the two HD3 figures differ by about 13 dB (-74.8 dBc into the load against
+-87.5 dBc by eq. (5) in linearity mode at tt, ``model`` bench, extracted), because the
+vgs^2 vds term outweighs gm3 there.
+
+Each sweep must hold the level that its name gives within 25 mV, and the fit fails, naming the
+sweep, when a sweep's misfit, its sample-to-sample scatter or a term's standard error passes its
+bound. The bounds are two to three times the worst figures of the real sweeps at every corner in
+both modes (``make model-fit``, ``runs/model_fit.txt``, extracted).
+
+.. list-table:: Fit quality of the real sweeps, worst over six corners and both modes (``make model-fit``, extracted)
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Device
+     - Held level
+     - Misfit
+     - Scatter
+     - Worst standard error of a term
+   * - Input device
+     - 14.3 mV
+     - 1.3e-4
+     - 5.7e-6
+     - 1.5e-4
+   * - Output stage
+     - 7.3 mV
+     - 1.9e-4
+     - 3.9e-5
+     - 1.9e-4
+   * - Bound
+     - 25 mV
+     - 3e-4 and 4e-4
+     - 2e-5 and 1e-4
+     - 3e-4 and 4e-4
+
+Misfit, scatter and standard error are fractions of the current's span in the fit window, each
+term's error taken at the window's edge. The record was made before the followers' linearity-mode
+sink was added.
 
 .. list-table:: Model against the transistors at tt (``make signoff``, ``model`` bench)
    :header-rows: 1

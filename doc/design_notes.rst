@@ -579,3 +579,98 @@ Default solver on the larger netlists
   finished the whole run in 37 processor minutes. ``model_point.sp`` saved only 4 to 5 % and
   keeps the default solver, like the noise benches, where KLU is wrong.
 
+
+
+Model checks and the followers' share of the IM3
+------------------------------------------------
+
+These failures were met while the model's sweeps were given content checks and quality bounds,
+while each device's share of the output IM3 was recorded, and while the followers were changed
+for linearity. Figures come from ``signoff sim`` runs of the extracted core at tt unless a corner
+is named.
+
+Held drain drifts with the swept current
+  The VG sweeps hold the input device's drain behind 1 Ohm, but the swept current also flows
+  through the source coil's series resistance (about 2.8 mV/mA), so the drain-source voltage
+  drifts by up to 14.3 mV (ff_cold, gain mode). The output level drifts by its current through
+  the forcing resistor. A tight level check failed real sweeps, so the check allows 25 mV, half
+  the 50 mV between drain steps, on every sample after the ramp's lead-in.
+
+Output stage's drain sweep holds the follower's gate
+  The sweep against the output level forces the follower's gate, not its gate-source voltage, so
+  wgs moves by 148 mV over the sweep. The held-level check reads wgs + ws there.
+
+Misfit bound blind to noise
+  White noise at 1e-4 of ID raised the misfit to about 6e-5 of the current's span, less than the
+  real sweeps' smooth misfit of up to 1.3e-4 in gain mode. The fit now also reports the sweeps'
+  sample-to-sample scatter (the RMS of second differences over the square root of 6), which real
+  sweeps hold below 5.7e-6 and the noise case passes at about 6e-5. A first survey of the bounds
+  ran the point deck in plain ngspice and read another operating point, so every bound comes from
+  ``make model-fit`` alone.
+
+Input fit's drain degree
+  The input device's fit is cubic in VDS. Raising it to 4 cut the misfit 6 to 10 times in a
+  survey run outside the record (plain ngspice for gain mode), moved gain-mode x21 by up to 5 %
+  and the linearity-mode gm3 at ss_cold_low_rc from -0.00105 to -0.00090 A/V3. The degree stays
+  at 3, because the model agrees with the transistors within 0.46 dB at every corner
+  (``runs/im3_split.txt``), and a change would need its bounds set again from a new
+  ``make model-fit``.
+
+Wider follower at twice the sink left out of the split
+  With a follower twice as wide and four sink units, the model's output sweep ``io_wgs_a_-150``
+  covered 0.6108 to 0.8944 V, short of 0.14 V either side of the point (0.7557 V), and the point
+  failed. The variant is not in the record, because a wider ramp in the point deck would change
+  every other sweep.
+
+Followers out of the IIP3 budget
+  At the servo's point the follower's product at the outputs is 0.2 to 7.3 dB above the input
+  pair's (``make im3-split``, model, every corner), and the two add at 40 to 53 degrees. The
+  aims were +2 dBm at every corner, +3 dBm at tt and +2 dBm for the worst of 30 seeds through the
+  model, at 23 mW at most. Each trial below was a copy of the buffer simulated with the core
+  extracted, at tt unless named.
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 40 15 15 30
+
+     * - Trial
+       - IIP3, tt
+       - IIP3, ss_hot
+       - Power, stability
+     * - Sink 1.5 times in linearity mode, switched by the enables
+       - +1.08 dBm
+       - +0.21 dBm
+       - 22.26 mW, unchanged
+     * - Sink 2 and 3 times (model, ``make im3-split``)
+       - +1.69 and +1.83 dBm
+       -
+       - 25.4 and 31.8 mW
+     * - Follower's body tied to its source in an isolated p-well
+       - outputs -2.74 dBm
+       -
+       - 19.2 mW
+     * - Sink gate driven from a 300 Ohm sense resistor in the follower's drain through 1.8 pF
+       - +2.07 dBm
+       - -0.10 dBm
+       - 18.96 mW, common-mode mu 0.29 near 3.2 GHz with 1 nH
+     * - The same at 200 Ohm with the sink 1.5 times in linearity mode
+       - +3.05 dBm
+       - +0.77 dBm
+       - 22.13 mW, common-mode mu 0.55 with 1 nH
+     * - The same with sinks twice as wide
+       - +2.35 dBm
+       - +1.42 dBm
+       - 22.43 mW, common-mode mu 0.34 with 1 nH
+
+  More sink current levels off near twice today's, where the follower's own gate-source terms
+  set its product. The body tie raised the gain by 0.5 dB and so the swing, which the follower's
+  current must follow into the 1 pF load. The drain-driven sink takes the load's current swing
+  off the follower, but its sense resistor refers the sink's gate to vdd, so with 1 nH in the
+  supply feed and return the common mode lost its stability near 3 GHz. A 20 Ohm and 10 pF
+  filter on the sense supply raised mu only to 0.72, and 40 Ohm with 20 pF to 0.60. At ss_hot the
+  output sits at 0.515 V, so the sink enters triode at the output's troughs. The sink at 1.5
+  times in linearity mode was kept, because it is the only trial that holds every other figure.
+  It leaves the aims missed (``signoff/pending``). On the way, the sense supply's filter resistor
+  drawn as one res_high_po at l = 0.35 um left every operating point without a solution, which
+  two parallel units at l = 0.7 um did not, and the 300 Ohm sense resistor at 1.5 times the sink
+  left the follower 0.25 V of VDS and the output gain at 14.2 dB until it was cut to 200 Ohm.

@@ -404,6 +404,82 @@ records below were made on the redrawn core.
        and sweeps the gate again in the same run. The whole-circuit figure is kept under its own
        name.
      - ``make ladder`` and ``make mismatch`` (``servo_above_device_null_mv``).
+   * - E11
+     - A sweep file of the right format with the wrong content passed. With one VG sweep copied
+       over the other four, so that the drain step was never applied, the model returned
+       -19.74 dBm instead of -0.18 dBm and raised nothing.
+     - serious
+     - Each VG sweep must hold its drain (or output) level within 25 mV of the point plus the step
+       that it names, and each VD sweep its gate, on every sample after the ramp's lead-in. The
+       fit reports each sweep's misfit, its sample-to-sample scatter and each term's standard
+       error, and fails with the sweep's name when one passes its bound. The bounds are two to
+       three times the worst real figure over six corners, both modes and two seeds.
+     - ``tests/test_model_sweeps.py`` (a copied sweep, a step never applied, a gate off its level,
+       noise at 1e-4 of ID, and the real sweeps of ``tests/cases/model/`` passing), and
+       ``make model-fit`` (``runs/model_fit.txt``).
+   * - E12
+     - The tests did not pin the IIP3 path. A flipped gm2, x21, x12 or gd3, the full EMF taken for
+       the available power, a doubled EMF or a 500 mV fit window each left all 32 tests passing.
+     - serious
+     - Tests through the whole path from the device's coefficients to IIP3 in dBm, with expected
+       values from closed forms and from harmonic solves written in the tests, on a
+       gate-driven device, a drain-loaded device behind two source resistances and a smooth law
+       fitted locally. The tests convert the EMF to available power with their own arithmetic.
+     - ``tests/test_model_path.py`` and ``tests/test_model_intercept.py``. Each change, applied
+       to a copy, failed at least one test (table below).
+   * - E13
+     - Eq. (5)'s gd3 term had the sign of a drain in phase with the gate. With gd3 = +/-0.002 a
+       harmonic solve gave HD3 of -111.4 and -130.5 dB and eq. (5) the opposite.
+     - moderate
+     - The gd3 term takes a minus for the inverting drain.
+     - ``test_hd3_with_gd3_of_either_sign_matches_eq5`` and
+       ``test_gd3_against_gm3_sets_the_sign``.
+   * - E14
+     - HD2 and HD3 into a load left out the cross terms x11 and x21. Against a harmonic solve with
+       YL = gm1 they were off by 0.15 to 3.2 dB (HD2) and up to 51 dB near the null (HD3).
+     - moderate
+     - Eqs. (4) and (5) stay printed as the reference's approximations. ``device.harmonics``
+       adds HD2 and HD3 into the load with every fitted term and the second-order drain swing
+       mixed again, and the bench prints them as ``hd2_load_dbc`` and ``hd3_load_dbc``.
+     - ``test_harmonics_into_the_load_match_the_solve`` (within 0.2 dB, four cases including one
+       near the null).
+
+Each change that E12 named was applied to a copy of the model and the model's tests were run on
+it. None of the patches is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change in the copy
+     - Test that failed
+   * - gm2's sign in the second-order form
+     - ``test_drain_loaded_device_matches_its_solve``, both source resistances
+   * - x21's sign
+     - the same
+   * - x12's sign
+     - the same
+   * - gd3's sign in the third-order form
+     - the same
+   * - The full EMF taken for the available power
+     - ``test_gate_driven_device_matches_typed_intercept``, ``test_bench_tone_has_typed_emf``,
+       the drain-loaded and smooth-law tests, and five tests in ``test_model_intercept.py``
+   * - The EMF amplitude doubled
+     - ``test_bench_tone_has_typed_emf``, ``test_device_figures_take_the_bench_tone_at_the_gate``
+   * - The input device's fit window widened to 500 mV
+     - ``test_local_fit_of_a_smooth_law_gives_its_intercept``, ``test_real_sweeps_pass``
+   * - The output stage's fit window widened to 500 mV
+     - ``test_real_sweeps_pass``, tt in linearity mode
+   * - Eq. (5)'s gd3 sign back to a plus
+     - ``test_hd3_with_gd3_of_either_sign_matches_eq5``, ``test_gd3_against_gm3_sets_the_sign``
+   * - x11 left out of HD2 into the load
+     - ``test_harmonics_into_the_load_match_the_solve``
+   * - The second-order mixing left out of HD3 into the load
+     - the same
+   * - The held-level check removed
+     - the copied-sweep, step-never-applied and gate-off-level tests
+   * - The scatter bound removed
+     - ``test_noise_of_a_ten_thousandth_of_the_current_fails``
 
 The redrawn core did not reach the aims that the resistance record was given for E3 to E5. At
 tt the replicas' balance moved by -6.8 mV against 3 mV, while the input pair's own null moved
@@ -487,3 +563,82 @@ the tap couplings to ``gp`` and ``gn``, the drawn ``sa``, ``sb`` and ``sd`` in t
 OTA's inner mirror loop, the gates' settling after a switch, Magic's antenna check on the drawn
 core, 0.2 and 0.4 pF of pad capacitance on each input pin, and the reference current at 80 and
 120 uA. Those runs were the reviewer's and are not repeated here.
+
+
+Review of a follower with a current-sensing sink (plan only, not built)
+-----------------------------------------------------------------------
+
+The followers set about half of the linearity-mode IM3, and more sink current levels off near
+twice today's. A planned follower senses its own drain current in a 200 Ohm resistor from vdd
+and couples the drain onto the sink gates through 1.8 pF, so that the sink carries the load's
+current swing, with the switched third sink unit in linearity mode. One fresh reviewer read the
+plan against the specification alone and worked the cases in a bench of the buffer with an ideal
+core current into a 180 Ohm load. The change was not built. The followers took the switched
+third sink unit alone, and the trials are in the design notes ("Followers out of the IIP3
+budget").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 30 29
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - The plan put the core's drains at 1.05 V, which with 180 Ohm loads means 4.2 mA a side and
+       24.4 mW before the servo, and with the follower at 2.9 mA an output of 0.31 V. The plan's
+       own 0.645 V output implies drains near 1.43 V and about 2.0 mA a side.
+     - moderate
+     - The plan's drain level was wrong. A rebuilt plan must take each mode's drain level and core
+       current from the built core's operating point, and budget the follower's and the sink's
+       VDS above VDsat from them.
+     - Not built. A headroom bench that prints both margins in both modes at every corner and
+       crossing must come with the change.
+   * - F2
+     - In linearity mode the follower carries 2.9 mA, so 200 Ohm drops 0.58 V, and about 0.68 V at
+       high passives and 85 C, leaving the follower 0.26 V above VDsat at ff, 85 C, 1.71 V.
+     - minor
+     - Budget the drop with 2.9 mA and 233 Ohm.
+     - The same headroom bench, linearity mode.
+   * - F3
+     - The plan's own trial reads +0.77 dBm at ss_hot against its aim of +2 dBm at every corner,
+       because the sink's gm falls by 19 % at ss, 85 C, and the loop gain with it.
+     - moderate
+     - The aim stays. The change is not built until a drawing of it reaches the aim at ss_hot.
+     - ``iip3_linear`` at every corner, and the project's own row ``iip3_headroom``.
+   * - F4
+     - In the reviewer's buffer bench the loop cut the follower's current swing from 1.06 to 0.33
+       times the load current, but the buffer's own IIP3 moved by -0.1 dB at tt and -1.4 dB at
+       ss, 85 C, 1.71 V. The sense resistor alone costs 5.8 dB, which the loop wins back. The gain
+       seen on the whole IP may come from how the core's and the buffer's products combine.
+     - moderate
+     - Before a rebuild, split the IM3 at tt, ss_hot and ff_cold for today's buffer, the sense
+       resistor alone and the whole change.
+     - ``make im3-split`` (the model's split by device), and ``iip3_drains`` at those corners.
+   * - F5
+     - A model of the input device alone cannot see a changed buffer, whose own IM3 is about a
+       fifth of the output's at tt.
+     - moderate
+     - No change needed. The model fits the output stage (follower, sink and load together) as its
+       second device on each side, from sweeps at the same point, so the mismatch seeds do run
+       the buffer.
+     - ``model`` at tt (``model_linearity_mode``) and ``mismatch``.
+   * - F6
+     - The follower's negative input conductance moves from -2.0 mS at 21 GHz today to -2.25 mS at
+       5.9 GHz (tt) and -2.73 mS at 7.5 GHz (ff, -40 C, 1.89 V), roughly halving the margin
+       against the 180 Ohm load.
+     - minor
+     - No circuit change. The two-port stability record must cover ff_cold with 1 nH and hold
+       enough points from 4 to 8 GHz.
+     - ``make stability``.
+   * - F7
+     - The plan did not say where the third sink unit's gate connects. On the coupled node the loop
+       gain is about 2.6, on the mirror line about 1.7 in linearity mode.
+     - minor
+     - State it, on the coupled node with the switch counted in the gate divider.
+     - A linearity-mode check of the follower-to-load current ratio, at most 0.33 at 900 MHz.
+
+The coupled sink gate settles with a time constant of 43 to 53 ns, so a two-tone run must wait at
+least 0.5 us before its window. The reviewer did not show a failure from it.
