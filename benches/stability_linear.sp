@@ -45,8 +45,9 @@ vprobe_outn probe_outn outn 0
 xdut inp inn outp outn mode iref vdd vss cisna
 
 * Servo start inside the clamp window, replica sums near the null
-* The guesses are those of the linearity-mode gain bench.
-.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5 v(xdut.xbody.vg_mirror)=0.85
+* The guesses are those of the linearity-mode gain bench, and the outputs'. With the
+* outputs held only by the follower and its sinks, ff_cold found no DC solution without them.
+.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5 v(xdut.xbody.vg_mirror)=0.85 v(outp)=0.8 v(outn)=0.8
 
 .control
 set wr_singlescale

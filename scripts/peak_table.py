@@ -148,7 +148,12 @@ def main(argv):
     print("corner,vg_servo_v,peak_offset_mv,peak_iip3_dbm,window_low_mv,window_high_mv,"
           "width_below_peak_mv,width_above_peak_mv")
     for corner in corners:
-        curve, servo = corner_curve(arguments.curves, corner, offsets)
+        try:
+            curve, servo = corner_curve(arguments.curves, corner, offsets)
+        except SystemExit as error:
+            print(f"{corner},,,,,,,no curve: {str(error).removeprefix('peak_table: ')}")
+            failed = True
+            continue
         curves[corner] = curve
         peak_offset, peak_dbm, low, high = window(curve, arguments.level)
         print(f"{corner},{servo:.4f},{peak_offset},{peak_dbm:.2f},{edge(low)},{edge(high)},"

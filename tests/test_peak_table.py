@@ -81,12 +81,20 @@ def test_curve_below_the_level_has_no_window(tmp_path):
 def test_missing_offset_fails(study):
     write_curve(study / "curves", "ff_hot", -50, 10.0, skip=(-64,))
     result = run(study, corners="tt,ff_hot")
-    assert result.returncode != 0 and "ff_hot has no point at -64 mV" in result.stderr
+    assert result.returncode == 1 and "ff_hot,,,,,,,no curve: ff_hot has no point at -64 mV" in result.stdout
+    assert "tt,0.8200,-50,10.00,-62.0,-38.0,12.0,12.0" in result.stdout.splitlines()
 
 
 def test_missing_corner_fails(study):
     result = run(study, corners="tt,ff_cold")
-    assert result.returncode != 0 and "no runs of the corner ff_cold" in result.stderr
+    assert result.returncode == 1 and "no runs of the corner ff_cold" in result.stdout
+
+
+def test_part_without_its_table_fails(study):
+    write_curve(study / "curves", "ff_hot", -50, 10.0)
+    (study / "curves" / "ff_hot_part_1.0" / "gate_bias.csv").unlink()
+    result = run(study, corners="tt,ff_hot")
+    assert result.returncode == 1 and "ff_hot_part_1.0/gate_bias.csv is missing" in result.stdout
 
 
 def test_parts_with_two_servo_points_fail(study):
@@ -94,14 +102,14 @@ def test_parts_with_two_servo_points_fail(study):
     csv = study / "curves" / "ff_hot_part_1.0" / "gate_bias.csv"
     csv.write_text(csv.read_text().replace(",0.82,", ",0.83,"))
     result = run(study, corners="tt,ff_hot")
-    assert result.returncode != 0 and "servo's point" in result.stderr
+    assert result.returncode == 1 and "servo's point" in result.stdout
 
 
 def test_garbled_line_fails(study):
     csv = study / "curves" / "tt_part_0.0" / "gate_bias.csv"
     csv.write_text(csv.read_text().replace("-100,0.82", "-100,x"))
     result = run(study)
-    assert result.returncode != 0 and "not numbers" in result.stderr
+    assert result.returncode == 1 and "not numbers" in result.stdout
 
 
 def test_missing_seed_is_listed_and_fails(study):

@@ -190,6 +190,9 @@ The longer design runs are make targets, and each records its result in `runs/`,
 | `make pin-sweep` | two tones from -40 to -10 dBm a tone at tt, linearity mode |
 | `make bias-sweep` | the two-tone IIP3 with vg forced from 100 mV below to 50 mV above the servo's point, at tt and ss_hot |
 | `make model-bias` | the model's IIP3 at the same forced points |
+| `make model-fit` | the model's fit quality in both modes at every corner and two seeds at tt: each sweep's held level, misfit and scatter, and each term's standard error |
+| `make im3-split` | each device's product at the outputs through the model in linearity mode at the five corners of the specification, beside the two-tone IIP3, and follower variants at tt (sink current, body tie, width) with their power and the two tones read at the drains and outputs |
+| `make peak-study` | the model's IIP3 with vg forced every 2 mV from 100 mV below to 20 mV above the servo's point at every corner and crossing, each of 30 seeds' best offset, and two-tones on transistors at the model's peak and 4 mV either side at tt and ss_hot |
 | `make plots` | the datasheet's curves in `doc/`, from the folders of `make signoff`, `make pin-sweep`, `make bias-sweep` and `make model-bias` |
 
 Each record names the netlist that it ran. `make mismatch` and `make ladder` probe the input
