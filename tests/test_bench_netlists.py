@@ -59,8 +59,9 @@ def test_stability_decks_differ_only_in_mode_and_servo_point():
 def test_stability_linear_starts_the_servo_as_the_gain_bench_does():
     print("stability_linear guesses against ac_linear")
     nodeset = [line for line in element_lines("benches/ac_linear.sp") if line.startswith(".nodeset")]
-    assert len(nodeset) == 1
-    assert nodeset[0] in element_lines("benches/stability_linear.sp")
+    stability = [line for line in element_lines("benches/stability_linear.sp") if line.startswith(".nodeset")]
+    assert len(nodeset) == 1 and len(stability) == 1
+    assert set(nodeset[0].split()[1:]) <= set(stability[0].split()[1:])
 
 
 def test_every_deck_prints_its_processor_time_last():
