@@ -37,8 +37,9 @@ cgate_addn xdut.xbody.gn 0 {added_gate_load}
 
 * Servo start inside the clamp window, replica sums near the null
 * Without the guesses on sa and sb, two of 30 mismatch seeds found no DC solution,
-* and without the one on vg_mirror the crossing ff_cold_high_rc found none.
-.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5 v(xdut.xbody.vg_mirror)=0.85
+* and without the one on vg_mirror the crossing ff_cold_high_rc found none. With the
+* followers' linearity-mode sink that crossing also needs the outputs' guesses.
+.nodeset v(xdut.vg)=0.8 v(xdut.xbody.sa)=1.5 v(xdut.xbody.sb)=1.5 v(xdut.xbody.vg_mirror)=0.85 v(outp)=0.8 v(outn)=0.8
 
 .control
 set wr_singlescale
