@@ -457,9 +457,12 @@ The IP alone, pin to pin and without the mixer load, is unconditionally stable f
 30 GHz in both modes, for differential signals (100 Ohm) and common-mode signals (25 Ohm), with
 and without 1 nH in the vdd feed and in the vss return, at every corner (``make stability``,
 ``runs/stability.txt``, extracted). Each case is taken from two .ac runs, one driving the input
-and one the output, and every run's operating point is checked. The lowest mu is 1.07, in common
-mode with 1 nH, and the lowest differential mu is 1.77 (gain mode, ss_hot), which the supply
-inductance does not move. mu' falls to 1.0001 at 30 GHz in every case, because the input, a gate
+and one the output, and every run's operating point is checked. The lowest mu is 1.012, in
+common mode with 1 nH at 4.5 GHz in linearity mode at ss_cold, where the supply inductance
+resonates with the on-chip capacitance to vss. The lowest differential mu is 1.62 (gain mode,
+ss_hot), which the supply inductance does not move. The followers' third sink unit, which
+conducts in linearity mode and only loads the outputs in gain mode, lowered these from 1.07 and
+1.77. mu' falls to 1.0001 at 30 GHz in every case, because the input, a gate
 behind its 16 nH coil, is nearly lossless there. That margin rests on the coil model's series
 loss, so check it again with your own coil model and package inductance (``make stability``
 takes ``SUPPLY_INDUCTANCE``).
@@ -538,6 +541,16 @@ curve).
 The followers add an IM3 of their own whose phase moves the whole amplifier's peak another 10 to
 20 mV lower. Because the peak is narrow and the servo's point spreads with mismatch (15.1 mV
 sigma of vg over 30 samples on the present core), a servo aimed at the peak would gain a few dB, not the full 7 dB.
+
+On the present core with the followers' linearity-mode sink, ``make peak-study``
+(``runs/peak_study.txt``, model on the extracted core) puts the peak 40 to 66 mV below the
+servo's point over the corners and crossings, with a +4 dBm window 15.8 to 40 mV wide. Over 30
+seeds at tt the best offset spans -84 to -30 mV, because the servo's point moves with the
+replica's mismatch while the peak's own gate voltage spreads 0.84 mV sigma. Two-tones on
+transistors at the model's peak and 4 mV either side read +2.9 to +6.3 dBm at tt and +3.9 to
++7.3 dBm at ss_hot, still rising at the upper point, so the model places the peak at least 4 mV
+low there and reads 1.5 to 7.4 dB high. The IP has no trimmed mode. The design notes
+("Where the IIP3 peak lies") explain why a trim cannot be set from this record.
 
 The model
 ---------

@@ -640,7 +640,7 @@ Followers out of the IIP3 budget
      * - Sink 1.5 times in linearity mode, switched by the enables
        - +1.08 dBm
        - +0.21 dBm
-       - 22.26 mW, unchanged
+       - 22.26 mW, common-mode mu 1.012 with 1 nH
      * - Sink 2 and 3 times (model, ``make im3-split``)
        - +1.69 and +1.83 dBm
        -
@@ -670,7 +670,52 @@ Followers out of the IIP3 budget
   filter on the sense supply raised mu only to 0.72, and 40 Ohm with 20 pF to 0.60. At ss_hot the
   output sits at 0.515 V, so the sink enters triode at the output's troughs. The sink at 1.5
   times in linearity mode was kept, because it is the only trial that holds every other figure.
-  It leaves the aims missed (``signoff/pending``). On the way, the sense supply's filter resistor
+  It leaves the aims missed (``signoff/pending``), and it lowered the lowest common-mode mu with
+  1 nH from 1.07 to 1.012 (ss_cold, linearity mode, 4.5 GHz) and the lowest differential mu from
+  1.77 to 1.62 (``make stability``). On the way, the sense supply's filter resistor
   drawn as one res_high_po at l = 0.35 um left every operating point without a solution, which
   two parallel units at l = 0.7 um did not, and the 300 Ohm sense resistor at 1.5 times the sink
   left the follower 0.25 V of VDS and the output gain at 14.2 dB until it was cut to 200 Ohm.
+
+
+Where the IIP3 peak lies
+------------------------
+
+``make peak-study`` (``runs/peak_study.txt``, model on the extracted core, with the followers'
+linearity-mode sink) records the model's IIP3 with vg forced every 2 mV from 100 mV below to
+20 mV above the servo's point, at the six corners of the sign-off and four crossings, each of 30
+seeds' best offset at tt, and two-tones on transistors at the model's peak and 4 mV either side
+at tt and ss_hot.
+
+Model point without a DC solution at ff_cold_high_rc
+  At the crossing ff_cold_high_rc every forced point's first operating point, the servo's, fell
+  back to a transient one, which the model rejects, so that corner has no curve. The point deck
+  guesses the outputs at 0.72 V, and at that crossing they sit near 0.84 V. The guesses were not
+  changed, because the mismatch row's 30 seeds converge with them both with and without the
+  planted follower fault. The linearity-mode gain and stability benches, which had the same
+  fault there and at ff_cold, now guess the outputs at 0.8 V.
+
+What the record shows
+  In the model the peak lies 40 to 66 mV below the servo's point over the corners (-56 mV at tt,
+  -40 mV at ss_cold_low_rc, -66 mV at ff_hot_1v71_high_rc) and reaches +6.5 to +16.6 dBm. The
+  +4 dBm window is 15.8 mV wide at ss_cold_low_rc (7.4 mV below the peak and 8.4 mV above) and
+  up to 40 mV elsewhere. Over the 30 seeds the best offset spans -84 to -30 mV (15.3 mV sigma),
+  while the best gate voltage itself spreads only 0.84 mV sigma (0.7627 to 0.7663 V), so the
+  offset mostly carries the replica's mismatch, which moves the servo's point by 15.4 mV sigma.
+  Between -40 and 85 C the peak moves by 8 mV at ss (-50 to -58 mV) and 2 mV at ff.
+  The transistors disagree with the model near the peak. At tt the two-tone reads +2.87, +4.38
+  and +6.29 dBm at -60, -56 and -52 mV, against the model's +8.15, +9.27 and +7.73 dBm, and at
+  ss_hot +3.92, +5.47 and +7.26 dBm at -62, -58 and -54 mV. On transistors the IIP3 still rises
+  at the upper check, so their peak lies above -52 mV at tt, and the model is 1.5 to 7.4 dB
+  optimistic there.
+
+Trim range and step
+  From the model alone a trim of the offset would need to span about -95 to -20 mV, the seeds'
+  54 mV at tt widened by the corners' 26 mV, and its step would have to keep the offset within
+  the narrowest window (ss_cold_low_rc) after the peak has moved with temperature. About 4 mV of
+  the 7.4 mV below that peak goes to temperature after a trim at 27 C, so the step must be
+  6.8 mV or less, about 19 codes of 4 mV or 38 of 2 mV. That figure cannot be trusted for a
+  design, because the model places the peak at least 4 mV low and too high against the
+  transistors, and the record holds no transistor window and no seed's window. A trim would have
+  to be searched on the part itself, with its window measured on transistors at 2 mV steps at
+  every corner first. No trimmed mode is built.

@@ -104,8 +104,8 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   0.15 dB and are listed in `signoff/pending`.
 - Stability (`runs/stability.txt`, extracted, 2026-12-26): mu and mu' stay above 1 from 10 MHz
   to 30 GHz in every case, both modes, differential and common mode, with and without 1 nH in
-  each supply return, at every corner. The lowest mu is 1.07 (common mode with 1 nH) and the
-  lowest mu' 1.0001, at 30 GHz.
+  each supply return, at every corner. The lowest mu is 1.012 (common mode with 1 nH, linearity
+  mode, ss_cold, 4.5 GHz) and the lowest mu' 1.0001, at 30 GHz.
 - Match margin (`runs/match_margin.txt`, extracted, 2026-12-26): the worst S11 reaches -7 dB with
   0.40 pF added on each gate node in linearity mode and 0.65 pF in gain mode.
 - Noise (`runs/noise.txt`, schematic, 2026-12-26): at ss_hot the input devices make 0.65 of
@@ -129,9 +129,22 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   mode with 1 nF coupling, `gp` and `gn` settle within 1 mV in 139 us at tt and 165 us at ss_hot,
   and vg in 4.0 and 4.7 us.
 - Compression (`runs/compression.txt`, extracted, 2026-12-26): the input 1 dB compression point
-  is -12.48 dBm in gain mode and -11.39 dBm in linearity mode at tt. At -20 dBm a tone the core's
-  drains read an IIP3 of +4.1 dBm and the outputs -1.8 dBm, so the followers set the large-signal
-  limit.
+  is -12.59 dBm in gain mode and -9.74 dBm in linearity mode at tt. At -20 dBm a tone the core's
+  drains read an IIP3 of +4.2 dBm and the outputs +0.6 dBm, so the followers still set the
+  large-signal limit.
+- IM3 split (`runs/im3_split.txt`, model and two-tone on the extracted core, made before the
+  followers' third sink unit was added): at the servo's point the followers' product at the
+  outputs is 0.2 to 7.3 dB above the input pair's over the five corners of the specification, and
+  the two add at 40 to 53 degrees. With the sink at 1.5 to 3 times the gain-mode current the
+  model's IIP3 at tt rises from -0.15 to at most +1.83 dBm, and the power to 22.4 to 31.8 mW. A
+  body tied to the source and a follower twice as wide both lower the IIP3.
+- Peak study (`runs/peak_study.txt`, model on the extracted core, 2026-12-26): with vg forced,
+  the model's IIP3 peaks 40 to 66 mV below the servo's point at +6.5 to +16.6 dBm, with a +4 dBm
+  window 15.8 to 40 mV wide. Over 30 seeds at tt the best offset spans -84 to -30 mV. The
+  crossing ff_cold_high_rc has no curve, because its model points found no DC solution. Two-tones
+  on transistors at the model's peak and 4 mV either side read +2.9 to +6.3 dBm at tt and +3.9 to
+  +7.3 dBm at ss_hot, so the model places the peak at least 4 mV low and reads up to 7.4 dB high
+  there.
 - Crossings (`runs/crossings.txt`, extracted, 2026-12-26): at the five further crossings every
   block bench works and every row that they show is met. The worst gain-mode noise figure there is
   3.96 dB and the worst linearity-mode one 4.67 dB, and the worst linearity-mode S11 is -11.05 dB,
