@@ -601,7 +601,7 @@ both modes (``make model-fit``, ``runs/model_fit.txt``, extracted).
      - 5.7e-6
      - 1.5e-4
    * - Output stage
-     - 7.3 mV
+     - 7.8 mV
      - 1.9e-4
      - 3.9e-5
      - 1.9e-4
@@ -612,8 +612,7 @@ both modes (``make model-fit``, ``runs/model_fit.txt``, extracted).
      - 3e-4 and 4e-4
 
 Misfit, scatter and standard error are fractions of the current's span in the fit window, each
-term's error taken at the window's edge. The record was made before the followers' linearity-mode
-sink was added.
+term's error taken at the window's edge.
 
 .. list-table:: Model against the transistors at tt (``make signoff``, ``model`` bench)
    :header-rows: 1

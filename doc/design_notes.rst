@@ -678,6 +678,17 @@ Followers out of the IIP3 budget
   left the follower 0.25 V of VDS and the output gain at 14.2 dB until it was cut to 200 Ohm.
 
 
+Linearity-mode benches without a DC solution at cold fast corners
+  With the third sink unit on, some linearity-mode benches found no DC solution and fell back
+  to a transient operating point, which their measurements reject: the stability bench at
+  ff_cold, and the gain bench, the servo loop bench and the model's point deck at the crossing
+  ff_cold_high_rc. The outputs sit near 0.84 V there against about 0.69 V at tt. Guessing the
+  outputs at 0.8 V fixed the gain and stability benches, and their figures at tt, ff_cold and
+  ss_cold_low_rc did not move. The servo loop bench still fails at ff_cold_high_rc with guesses
+  on the outputs, on vg_mirror and on the drains, so its phase margin there is unmeasured
+  (``signoff/pending``). It read 69.5 degrees there before the change, and 78.4 degrees at
+  ff_cold now.
+
 Where the IIP3 peak lies
 ------------------------
 

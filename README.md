@@ -114,6 +114,10 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   input device a gamma of 1.9 to 2.0 at 3 mA.
 - Processor time: `make cpu` tables every run of the last `make signoff`; no record of a complete
   sign-off of the present core is committed yet.
+- Model fit (`runs/model_fit.txt`, extracted, 2026-12-26): over every corner, both modes and two
+  seeds, each sweep holds its named level within 14.3 mV (bound 25 mV), and the worst misfit,
+  scatter and term error are 1.9e-4, 3.7e-5 and 1.9e-4 of the current's span, against bounds
+  of 3e-4 to 4e-4, 2e-5 to 1e-4 and 3e-4 to 4e-4.
 - Mismatch (`runs/mismatch.txt`, before the feed redraw): over 30 fixed seeds at tt the two-tone
   IIP3 on the extracted core lies between -1.45 and +0.35 dBm, the model's IIP3 between -1.01 and
   +0.45 dBm, and the model minus the transistors between +0.09 and +0.45 dB seed by seed. The
@@ -146,9 +150,11 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   +7.3 dBm at ss_hot, so the model places the peak at least 4 mV low and reads up to 7.4 dB high
   there.
 - Crossings (`runs/crossings.txt`, extracted, 2026-12-26): at the five further crossings every
-  block bench works and every row that they show is met. The worst gain-mode noise figure there is
-  3.96 dB and the worst linearity-mode one 4.67 dB, and the worst linearity-mode S11 is -11.05 dB,
-  all at ss, 85 C, 1.89 V with passives high.
+  block bench works and every row that they show is met, except the servo loop bench at
+  ff_cold_high_rc, which finds no DC solution there since the followers' third sink unit was
+  added (`signoff/pending`). The worst gain-mode noise figure there is 3.96 dB and the worst
+  linearity-mode one 4.64 dB, and the worst linearity-mode S11 is -11.05 dB, all at ss, 85 C,
+  1.89 V with passives high.
 - Gate bias (`runs/bias_sweep.txt`, `runs/model_bias.txt`, first drawn core): with vg forced open
   loop, the two-tone IIP3 peaks about 50 mV below the servo's point, at +6.6 dBm at tt and ss_hot,
   and the model puts the peak 50 to 60 mV below it. The datasheet explains why.
