@@ -62,15 +62,20 @@ def compare(directory, header, netlist, tones, running):
     return figures
 
 
-def mismatch(directory, header, netlist):
-    """Model IIP3 at the closed servo's point of this sample."""
+def servo_prediction(directory, header, netlist):
+    """The closed servo's point of this sample and the model's prediction there."""
     folder = bench.point_folder(directory, "point_linearity", header, netlist, "linearity")
     bench.run(folder)
     try:
         point = servo.read_point(folder)
     except MeasureError as error:
         raise ModelError(f"servo point: {error}") from None
-    prediction = predict(folder)
+    return folder, point, predict(folder)
+
+
+def mismatch(directory, header, netlist):
+    """Model IIP3 at the closed servo's point of this sample."""
+    _, point, prediction = servo_prediction(directory, header, netlist)
     return {"vg_v": point["vg_v"], "null_error_mv": point["null_error_mv"], "iip3_dbm": prediction.iip3_dbm}
 
 
@@ -103,13 +108,7 @@ def point_rows(points, generator):
 
 def im3_split(directory, header, netlist):
     """Each device's product at the output at the closed servo's point, and the intercepts it gives."""
-    folder = bench.point_folder(directory, "point_linearity", header, netlist, "linearity")
-    bench.run(folder)
-    try:
-        point = servo.read_point(folder)
-    except MeasureError as error:
-        raise ModelError(f"servo point: {error}") from None
-    prediction = predict(folder)
+    folder, point, prediction = servo_prediction(directory, header, netlist)
     shares = split(prediction.coefficients, prediction.network)
     figures = {"vg_v": point["vg_v"], "null_error_mv": point["null_error_mv"], **shares.figures()}
 
