@@ -136,8 +136,8 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 16.41 dB
-     - 17.46 dB
+     - 16.40 dB
+     - 17.45 dB
      - 18.00 dB
      - ``make signoff``, ``ac_gain``, extracted
    * - Noise figure at 900 MHz
@@ -152,17 +152,17 @@ amplifier.
      - ``make signoff``, ``ac_gain``, extracted
    * - IIP3, two tones at 895 and 905 MHz
      -
-     - -1.52 dBm
+     - -1.66 dBm
      -
      - ``make signoff``, ``model`` bench, two-tone part, extracted, tt only
    * - IIP3 from the model
      -
-     - -1.11 dBm
+     - -1.24 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - Input 1 dB compression point, one tone at 900 MHz
      -
-     - -12.48 dBm
+     - -12.59 dBm
      -
      - ``make compression``, ``compression_gain``, extracted, tt only
    * - Supply power
@@ -181,14 +181,14 @@ amplifier.
      - Maximum
      - Run and netlist
    * - Gain at 900 MHz
-     - 14.79 dB
-     - 16.08 dB
-     - 16.75 dB
+     - 14.72 dB
+     - 16.03 dB
+     - 16.67 dB
      - ``make signoff``, ``ac_linear``, extracted
    * - Noise figure at 900 MHz
-     - 2.53 dB
-     - 3.55 dB
-     - 4.80 dB
+     - 2.55 dB
+     - 3.53 dB
+     - 4.77 dB
      - ``make signoff``, ``noise_linear``, extracted
    * - Worst S11, 860 to 960 MHz
      - -16.29 dB
@@ -196,17 +196,17 @@ amplifier.
      - -10.72 dB
      - ``make signoff``, ``ac_linear``, extracted
    * - IIP3, two tones at 895 and 905 MHz
-     - -1.30 dBm
-     - -0.46 dBm
-     - +0.01 dBm
+     - +0.21 dBm
+     - +1.08 dBm
+     - +1.51 dBm
      - ``make signoff``, ``iip3_linear``, extracted
    * - IIP3 from the model
      -
-     - -0.15 dBm
+     - +1.15 dBm
      -
      - ``make signoff``, ``model`` bench, model on extracted sweeps, tt only
    * - IIP3 of the worst of 30 mismatch samples, model
-     - -0.71 dBm
+     - +0.76 dBm
      -
      -
      - ``make signoff``, ``mismatch``, model on each sample's extracted sweeps, tt
@@ -214,51 +214,51 @@ amplifier.
      - -1.45 dBm
      -
      -
-     - ``make mismatch``, extracted before the MIM feeds were redrawn, tt
+     - ``make mismatch``, extracted before the MIM feeds were redrawn and before the followers' third sink unit, tt
    * - Input 1 dB compression point, one tone at 900 MHz
      -
-     - -11.39 dBm
+     - -9.74 dBm
      -
      - ``make compression``, ``compression_linear``, extracted, tt only
    * - IM3 at the outputs, two tones of -20 and -15 dBm each
      -
-     - -36.42 and -21.14 dBc
+     - -41.17 and -26.23 dBc
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IIP3 at the outputs, from two tones of -20 and -15 dBm each
      -
-     - -1.79 and -4.43 dBm
+     - +0.58 and -1.88 dBm
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IM3 at the core's drains, two tones of -20 and -15 dBm each
      -
-     - -48.26 and -38.11 dBc
+     - -48.42 and -38.73 dBc
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - IIP3 at the core's drains, from two tones of -20 and -15 dBm each
      -
-     - 4.13 and 4.06 dBm
+     - +4.21 and +4.36 dBm
      -
      - ``make compression``, ``iip3_drains``, extracted, tt only
    * - Supply power
      -
-     - 19.07 mW
+     - 22.26 mW
      -
      - ``make signoff``, ``power``, extracted, tt only
    * - Tone gain after a start from a dead supply
-     - 14.76 dB
-     - 16.03 dB
-     - 16.63 dB
+     - 14.70 dB
+     - 15.98 dB
+     - 16.55 dB
      - ``make signoff``, ``function``, extracted
    * - Servo start-up from a dead supply
      - 0.68 us
      - 3.52 us
-     - 6.06 us
+     - 6.08 us
      - ``make signoff``, ``function``, extracted
    * - Servo phase margin
      - 76.3 deg
      - 78.3 deg
-     - 83.0 deg
+     - 83.1 deg
      - ``make signoff``, ``servo_loop``, extracted
 
 Curves
@@ -623,15 +623,15 @@ term's error taken at the window's edge.
      - Two-tone on transistors
      - Model minus transistors
    * - Gain mode
-     - -1.11 dBm
-     - -1.52 dBm
+     - -1.24 dBm
+     - -1.66 dBm
      - +0.41 dB
    * - Linearity mode
-     - -0.15 dBm
-     - -0.46 dBm
-     - +0.31 dB
+     - +1.15 dBm
+     - +1.08 dBm
+     - +0.08 dB
 
-Over the 30 mismatch samples at tt the model's IIP3 lies between -0.71 and +1.01 dBm on the
+Over the 30 mismatch samples at tt the model's IIP3 lies between +0.76 and +2.41 dBm on the
 present core (``make signoff``, ``mismatch``). On the core before its MIM feeds were redrawn
 (``make mismatch``, ``runs/mismatch.txt``) the model gave -1.01 to +0.45 dBm and the two-tone IIP3
 on transistors -1.45 to +0.35 dBm, the model minus the transistors lay between +0.09 and
