@@ -54,15 +54,15 @@ def read_runs(path):
     return runs
 
 
-def figures_of(result):
-    """The run's figures as numbers, or the reason that it has none."""
+def figures_of(result, names=COLUMNS):
+    """The run's named figures as numbers, or the reason that it has none."""
     if isinstance(result, str):
         return None, result
-    missing = [name for name in COLUMNS if name not in result]
+    missing = [name for name in names if name not in result]
     if missing:
         return None, f"printed no {', '.join(missing)}"
     try:
-        values = {name: float(result[name]) for name in COLUMNS}
+        values = {name: float(result[name]) for name in names}
     except ValueError:
         return None, "printed a figure that is not a number"
     bad = [name for name, value in values.items() if not math.isfinite(value)]

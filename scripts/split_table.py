@@ -2,10 +2,11 @@
 # Table of the output IM3 split and the follower variants
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
+
+from bias_table import figures_of as printed_figures
 
 LINE = re.compile(r"^(\w+) (\S+?)(?: (\w+)=(\S+))?: (.*)$")
 FIGURE = re.compile(r"^([A-Za-z_]\w*)=(\S+)$")
@@ -47,19 +48,7 @@ def figures_of(runs, key, names):
     result = runs.get(key)
     if result is None:
         return None, "no run in the log"
-    if isinstance(result, str):
-        return None, result
-    missing = [name for name in names if name not in result]
-    if missing:
-        return None, f"printed no {', '.join(missing)}"
-    try:
-        values = {name: float(result[name]) for name in names}
-    except ValueError:
-        return None, "printed a figure that is not a number"
-    bad = [name for name, value in values.items() if not math.isfinite(value)]
-    if bad:
-        return None, f"{', '.join(bad)} not finite"
-    return values, ""
+    return printed_figures(result, names)
 
 
 def corner_section(corner, split, two_tone):
