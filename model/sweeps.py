@@ -135,7 +135,7 @@ def read_device(directory, kind, half):
         first, second, current = read_sweep(directory / name, kind)
         check_reach(name, first, point.first, kind.first_reach)
 
-        # Skip the lead-in from the point to the ramp's low end, where the step is still moving
+        # Skip the ramp's first stretch from the point to its low end, where the step is still moving
         start = int(np.argmin(first))
         held.append(check_held(name, second[start:], point.second + step / 1e3, kind.columns[1]))
         parts.append((first, second, current))
