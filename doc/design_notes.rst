@@ -678,6 +678,18 @@ Followers out of the IIP3 budget
   left the follower 0.25 V of VDS and the output gain at 14.2 dB until it was cut to 200 Ohm.
 
 
+Derived buffer copies after the third sink unit
+  ``scripts/scale_buffer.py`` repeated every ``xms`` line of the buffer as the sink. Its first
+  version deleted the new sink line instead of the product's second one, which its test now
+  covers. When the third sink unit was added as ``xms3`` on its own gate, the script took it for
+  a gain-mode unit and a copy of five sinks held two instances named ``xms3``. The unit is now
+  ``xmlin``, and the script repeats only the sinks on ``ibias``.
+
+Crossings record written by two runs at once
+  A second ``make crossings`` started while the first was still running, and both wrote
+  ``runs/crossings.txt`` through ``tee``, which left a block of zero bytes in it. The record was
+  restored from git and made again by one run alone.
+
 Linearity-mode benches without a DC solution at cold fast corners
   With the third sink unit on, some linearity-mode benches found no DC solution and fell back
   to a transient operating point, which their measurements reject: the stability bench at
