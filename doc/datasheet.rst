@@ -512,7 +512,8 @@ nodal analysis of the extracted resistors.
      - 0.20 Ohm
 
 With that resistance the gain-mode noise figure rises by 0.22 dB at tt and 0.25 dB at ss_hot,
-and the linearity-mode noise figure by 0.27 dB and 0.30 dB, to 5.10 dB at ss_hot. The
+and the linearity-mode noise figure by 0.27 dB and 0.30 dB, to 5.10 dB at ss_hot, in a run
+made before the followers' third sink unit was added. The
 two-tone IIP3 in linearity mode moves by +0.01 dB at tt. Most of what is left lies in the
 finger gates and in the source stripes' diffusion contacts. The replicas' balance moves by
 -6.4 mV, but the input pair's own null moves with it, and the servo's offset from the pair

@@ -101,8 +101,10 @@ model's IIP3 of the mismatch samples falls to -12.5 to -9.8 dBm and the mismatch
 The records of the make targets add the following. Those marked "first drawn core" were made
 before the core was redrawn into identical units, and those marked "before the feed redraw" on
 the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither has been run again.
+Those marked "before the third sink unit" were made on the present core before the followers'
+linearity-mode sink unit was added.
 
-- Wire resistance (`runs/parasitics.txt`, extracted with resistance, 2026-12-26): the resistance
+- Wire resistance (`runs/parasitics.txt`, extracted with resistance, before the third sink unit): the resistance
   from each gate port to the MIM's top plate is 0.04 Ohm, from each source port to the bottom
   plate 0.10 and 0.20 Ohm, to the sources 1.17 Ohm and to the 48 finger gates 7.4 Ohm as
   extracted (3.9 to 4.0 Ohm with each finger distributed). The gain-mode noise figure rises by
@@ -114,9 +116,9 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   to 30 GHz in every case, both modes, differential and common mode, with and without 1 nH in
   each supply return, at every corner. The lowest mu is 1.012 (common mode with 1 nH, linearity
   mode, ss_cold, 4.5 GHz) and the lowest mu' 1.0001, at 30 GHz.
-- Match margin (`runs/match_margin.txt`, extracted, 2026-12-26): the worst S11 reaches -7 dB with
+- Match margin (`runs/match_margin.txt`, extracted, before the third sink unit): the worst S11 reaches -7 dB with
   0.40 pF added on each gate node in linearity mode and 0.65 pF in gain mode.
-- Noise (`runs/noise.txt`, schematic, 2026-12-26): at ss_hot the input devices make 0.65 of
+- Noise (`runs/noise.txt`, schematic, before the third sink unit): at ss_hot the input devices make 0.65 of
   F - 1 = 1.30 in gain mode and 0.88 of 1.69 in linearity mode, the loads 0.22 and 0.33, the gate
   coils 0.22 in both, and the followers with their sinks 0.14 and 0.19. The kit's model gives the
   input device a gamma of 1.9 to 2.0 at 3 mA.
@@ -134,12 +136,12 @@ the redrawn core before its MIM feeds were redrawn (MIMs of 26.8 um); neither ha
   servo's gate bias spreads 14.7 mV sigma, and `sb - sa` stays within 0.56 mV. On the schematic
   the servo sits -24.8 to +29.3 mV from each seed's own input-pair gm3 null at fixed VDS. The
   extracted and schematic runs have different netlists, so their seeds draw different mismatch.
-- Ladder (`runs/ladder.txt`, schematic, DC, 2026-12-26): d is 55 to 90 mV over the corners, and
+- Ladder (`runs/ladder.txt`, schematic, DC, before the third sink unit): d is 55 to 90 mV over the corners, and
   the servo sits -2.3 to +6.0 mV from the input pair's own gm3 null at fixed VDS.
-- Blocks (`runs/blocks.txt`, extracted, 2026-12-26): the OTA's mirror loop, broken at the
+- Blocks (`runs/blocks.txt`, extracted, before the third sink unit): the OTA's mirror loop, broken at the
   follower's gate inside the whole IP, keeps 65.9 to 69.7 degrees of phase margin over the six
   corners.
-- Gate settling (`runs/gate_settling.txt`, extracted, 2026-12-26): after a switch to linearity
+- Gate settling (`runs/gate_settling.txt`, extracted, before the third sink unit): after a switch to linearity
   mode with 1 nF coupling, `gp` and `gn` settle within 1 mV in 139 us at tt and 165 us at ss_hot,
   and vg in 4.0 and 4.7 us.
 - Compression (`runs/compression.txt`, extracted, 2026-12-26): the input 1 dB compression point
