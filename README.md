@@ -188,7 +188,7 @@ everything that failed is listed in `signoff/pending`.
 Run the sign-off, the main job. It draws the core from `layout/lna_core.tcl` first, then signs off
 `signoff/cisna.toml` (the whole IP) and `signoff/lna_core.toml` (the drawn core alone). Start it in
 the background, because the extracted two-tone runs take about 6 CPU minutes each. On 8 cores
-`.ci/run` took 21.4 minutes and 134.9 CPU minutes (user and system) on 2026-12-26, and both
+`.ci/run` took 22.6 minutes and 143.0 CPU minutes (user and system) on 2026-12-26, and both
 configurations ended SIGNOFF PASS:
 
     make signoff
